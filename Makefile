@@ -1,0 +1,32 @@
+# tahr-kindle build and test
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+CODE ?= 0
+
+.PHONY: all run test pytest signoff pending clean
+
+all: test
+
+# run the wake bench at one corner and plot start-up and ready
+run:
+	signoff sim signoff/tahr_kindle.toml wake --corner $(CORNER) --at code=$(CODE) --out build/run
+	python3 scripts/plot_wake.py build/run docs/wake_$(CORNER).png
+
+test: pytest signoff pending
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+* trim: frequency of every code in one transient
+
+* supplies through 1 ohm
+Vvdd vdd_s 0 {vdd}
+Rvdd vdd_s vdd 1
+Vvdig vdig_s 0 {vdig}
+Rvdig vdig_s vdig 1
+
+* bias on from the operating point, boost until 15 ns
+Iib 0 ibias 10u
+Rib ibias 0 1Meg
+Ven en_s 0 {vdig}
+Ren en_s bias_en 1k
+Venb enb_s 0 0
+Renb enb_s bias_en_b 1k
+Vbst bst_s 0 PULSE(0 {vdig} 14.95n 100p 100p 1u 2u)
+Rbst bst_s boost_b 1k
+
+* code steps every 20 ns from 45 ns, 0 to 15
+Vc0 c0_s 0 PULSE(0 {vdig} 44.95n 100p 100p 19.9n 40n)
+Vc1 c1_s 0 PULSE(0 {vdig} 64.95n 100p 100p 39.9n 80n)
+Vc2 c2_s 0 PULSE(0 {vdig} 104.95n 100p 100p 79.9n 160n)
+Vc3 c3_s 0 PULSE(0 {vdig} 184.95n 100p 100p 1u 2u)
+Rc0 c0_s code0 1k
+Rc1 c1_s code1 1k
+Rc2 c2_s code2 1k
+Rc3 c3_s code3 1k
+
+* oscillator core
+Xpair tank_p tank_n lo_p lo_n ibias nbias bias_en bias_en_b boost_b vdig 0 tk_pair
+Xbank tank_p tank_n code0 code1 code2 code3 vdd vdig 0 tk_bank
+
+* coil halves, the seed stepping in series with the tank_n half at 2 ns
+Lp tank_p vdd 3.88n
+Ln tank_n ctn 3.88n
+Rpar tank_p tank_n 1.6k
+Vseed ctn vdd PWL(0 0 2n 0 2.01n 0.1m)
+
+* mixer switch gates, two per side
+XMlp1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlp2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMln1 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMln2 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vmix mix_s 0 0.45
+XRmp mix_s lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=20
+XRmn mix_s lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=20
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n)
+tran 5p 345n 0 5p
+
+* time 12 periods late in each code's step
+let vtank = v(tank_p) - v(tank_n)
+let freq = vector(16)*0 - 1
+let k = 0
+while k < 16
+  let tend = 45n + 20n*k
+  let tbeg = tend - 7.5n
+  meas tran trfirst when vtank=0 rise=1 from=$&tbeg to=$&tend
+  meas tran trlast when vtank=0 rise=13 from=$&tbeg to=$&tend
+  let freq[k] = 12/(trlast - trfirst)/1e9
+  unlet trfirst trlast
+  let k = k + 1
+end
+
+* figures, only when every code gave a frequency
+let missing = 0
+let k = 0
+while k < 16
+  if freq[k] <= 0
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+if missing > 0
+  echo "trim: $&missing codes gave no frequency"
+  quit 1
+end
+* one line a code, for the post script
+let k = 0
+while k < 16
+  let fk = freq[k]
+  echo f{$&k}_ghz = $&fk
+  let k = k + 1
+end
+.endc
+
+.end

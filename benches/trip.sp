@@ -1,0 +1,84 @@
+* trip: amplitude at the mixer gates where ready rises
+
+* supplies
+VVDIG vdig_src 0 {vdig}
+RVDIG vdig_src vdig 1
+
+* enable: wake at 0, sleep at 1000 ns, wake again at 1100 ns with no amplitude
+VEN en_src 0 PWL(0 0 100p {vdig} 1000n {vdig} 1000.1n 0 1100n 0 1100.1n {vdig})
+REN en_src en 1k
+
+* bias reference, a copy of the pair's replica diode
+IIB 0 nbias 10u
+RIB nbias 0 1meg
+XMB nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* threshold reference
+VTHR vthr_src 0 1.6
+RTHR vthr_src vthr 10k
+
+* lo drive: each side through 200 fF like the pair's output cap
+* source amplitude per side: none to 100 ns, 180 mV at 150 ns (about 315 mV at the gates),
+* then 0.19 mV/ns (0.33 mV/ns at the gates) to 330 mV at 950 ns, off at 1000 ns
+BAMP amp 0 V = time < 100n ? 0 : time < 150n ? 0.18*(time-100n)/50n : time < 950n ? 0.18+0.15*(time-150n)/800n : time < 1000n ? 0.33 : 0
+BSP drive_p 0 V = 0.45 + v(amp)*sin(2*pi*2.45e9*time)
+BSN drive_n 0 V = 0.45 - v(amp)*sin(2*pi*2.45e9*time)
+CDP drive_p lo_p 200f
+CDN drive_n lo_n 200f
+
+* mixer load per side: two switch gates, biased at 0.45 V through 20 kOhm
+VMB mixbias 0 0.45
+XRMP mixbias lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=19.6
+XRMN mixbias lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=19.6
+XMP1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ready chain
+XHDR vaux hdr_b vdig tk_header
+XDET lo_p lo_n vthr env ref nbias sleep vaux 0 tk_envdet
+XCMP env ref cmp nbias sleep vaux 0 tk_comp
+XCTL en cmp ready hdr_b bias_en bias_en_b boost_b sleep vdig 0 tk_ctrl
+
+* ready load
+XLD ready 0 0 vdig vdig ready_b sky130_fd_sc_hd__inv_1
+CLD ready 0 10f
+
+.csparam half_vdig = {vdig/2}
+.csparam vdig_v = {vdig}
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n) v(ready) v(vaux) v(en) v(env) v(ref) v(cmp) i(VVDIG)
+tran 10p 1250n 0 10p
+
+* first rise of ready, and the amplitude over the cycle before it
+let lo_diff = v(lo_p) - v(lo_n)
+meas tran t_ready WHEN v(ready)=$&half_vdig RISE=1
+let t_from = t_ready - 1/2.45e9
+meas tran lo_max MAX lo_diff FROM=$&t_from TO=$&t_ready
+meas tran lo_min MIN lo_diff FROM=$&t_from TO=$&t_ready
+let trip_mv = 1000*(lo_max - lo_min)/2
+let ready_ns = 1e9*t_ready
+print trip_mv ready_ns
+
+* ready with no amplitude, first wake and re-wake
+meas tran idle_max MAX v(ready) FROM=0 TO=100n
+meas tran rewake_max MAX v(ready) FROM=1100n TO=1250n
+let idle_ready_mv = 1000*idle_max
+let rewake_ready_mv = 1000*rewake_max
+print idle_ready_mv rewake_ready_mv
+
+* auxiliary rail: rise, drop and current, awake with no amplitude
+let vaux_90 = 0.9*vdig_v
+meas tran t_aux WHEN v(vaux)=$&vaux_90 RISE=1
+meas tran t_en WHEN v(en)=$&half_vdig RISE=1
+meas tran vaux_awake AVG v(vaux) FROM=80n TO=100n
+meas tran idig_awake AVG i(VVDIG) FROM=80n TO=100n
+let vaux_rise_ns = 1e9*(t_aux - t_en)
+let header_drop_mv = 1000*(vdig_v - vaux_awake)
+let vdig_awake_ua = -1e6*idig_awake
+print vaux_rise_ns header_drop_mv vdig_awake_ua
+.endc
+.end

@@ -1,0 +1,17 @@
+* wake: two bursts from a 0.1 mV seed
+.param seed_mv=0.1 vthr_v=1.3 vcrit=10 ibias_ua=10
+.include $ROOT/benches/wake_body.inc
+
+.control
+tran 10p 551n 0 10p
+
+* waveforms for the figures
+let ptot = -v(vdd_s)*i(vvdd) - v(vdig_s)*i(vvdig) + v(ibias)*i(vibm) - v(vthr_s)*i(vthr)
+let tank = v(tank_p)-v(tank_n)
+let lo = v(lo_p)-v(lo_n)
+let gates = (v(xdut.xpair.gate_p)+v(xdut.xpair.gate_n))/2
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat tank lo v(ready) v(en) v(vdig) ptot gates
+.endc
+.end

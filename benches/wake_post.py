@@ -1,0 +1,123 @@
+"""Figures of the wake bench from its waveforms."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import (MeasureError, amplitude, average, crossings, first_after,
+                     first_reach, load_wrdata, worst)
+
+PERIOD = 1 / 2.45e9
+SETTLED_BEFORE_END = 1e-9
+POWER_SPAN = 50e-9
+LO_AT = 150e-9
+
+
+def burst_figures(time, columns, start, end, half):
+    """Figures of one burst, from en's rising crossing to its fall or the end of the run."""
+    tank, lo = columns["tank"], columns["lo"]
+    settled_at = end - SETTLED_BEFORE_END
+    tank_settled = amplitude(time, tank, settled_at, PERIOD, "settled tank amplitude")
+    figures = {
+        "tank_mv": 1e3 * tank_settled,
+        "amp_mv": 1e3 * amplitude(time, lo, settled_at, PERIOD, "settled amplitude"),
+        "lo_mv": 1e3 * amplitude(time, lo, start + LO_AT, PERIOD, "amplitude at 150 ns"),
+        "t90_ns": 1e9 * (first_reach(time, tank, 0.9 * tank_settled, start, "t90") - start),
+        "power_uw": 1e6 * average(time, columns["ptot"], settled_at - POWER_SPAN, settled_at,
+                                  "power"),
+    }
+    rises = crossings(time, columns["v(ready)"], half)
+    rises = rises[(rises >= start) & (rises <= end)]
+    if rises.size:
+        ready = float(rises[0])
+        figures["ready_ns"] = 1e9 * (ready - start)
+        figures["amp_at_ready_mv"] = 1e3 * amplitude(time, lo, ready, PERIOD, "amplitude at ready")
+    return figures
+
+
+def null_figures(folder):
+    """Tank amplitude of the unseeded run at the instant the seeded run reaches 90 %."""
+    runs = {}
+    for name in ("seeded", "free"):
+        time, columns = load_wrdata(os.path.join(folder, f"null_{name}.dat"),
+                                    ["tank", "v(en)", "v(vdig)"])
+        start = first_after(crossings(time, columns["v(en)"], columns["v(vdig)"][0] / 2), 0.0,
+                            f"{name} en rise")
+        runs[name] = (time, columns["tank"], start)
+    time, tank, start = runs["seeded"]
+    settled = amplitude(time, tank, time[-1], PERIOD, "seeded settled amplitude")
+    reach = first_reach(time, tank, 0.9 * settled, start, "seeded t90")
+    free_time, free_tank, free_start = runs["free"]
+    free = amplitude(free_time, free_tank, free_start + (reach - start), PERIOD,
+                     "unseeded amplitude")
+    figures = {"seeded_t90_ns": 1e9 * (reach - start), "free_pct": 100 * free / settled}
+    try:
+        figures["free_t90_ns"] = 1e9 * (first_reach(free_time, free_tank, 0.9 * settled,
+                                                    free_start) - free_start)
+    except MeasureError:
+        print("unseeded run: no start within the run")
+    return figures
+
+
+def noref_figures(path):
+    """Largest tank swing and ready level after enable, for a run with no bias reference."""
+    time, columns = load_wrdata(path, ["tank", "v(ready)", "v(en)", "v(vdig)"])
+    vdig = columns["v(vdig)"][0]
+    start = first_after(crossings(time, columns["v(en)"], vdig / 2), 0.0, "en rise")
+    awake = time >= start
+    return {
+        "tank_max_mv": 1e3 * float(np.abs(columns["tank"][awake]).max()),
+        "ready_max_pct": 100 * float(columns["v(ready)"][awake].max()) / vdig,
+    }
+
+
+def main(argv):
+    mode = next((arg for arg in argv[1:] if arg in ("--null", "--noref")), None)
+    argv = [arg for arg in argv if arg != mode]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if mode:
+        try:
+            if mode == "--null":
+                figures = null_figures(argv[1] if len(argv) > 1 else folder)
+            else:
+                figures = noref_figures(argv[1] if len(argv) > 1 else os.path.join(folder,
+                                                                                   "noref.dat"))
+        except MeasureError as error:
+            print(f"wake_post: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "wake.dat")
+    try:
+        time, columns = load_wrdata(path, ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot"])
+        half = columns["v(vdig)"][0] / 2
+        starts = crossings(time, columns["v(en)"], half)
+        falls = crossings(time, columns["v(en)"], half, rising=False)
+        if starts.size != 2:
+            raise MeasureError(f"expected two bursts, found {starts.size} rising edges of en")
+        bursts = []
+        for start in starts:
+            end = first_after(falls, start, "en fall") if np.any(falls > start) else time[-1]
+            bursts.append(burst_figures(time, columns, start, end, half))
+    except MeasureError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        return 1
+    for number, figures in enumerate(bursts, 1):
+        print(f"burst {number}: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
+        if "ready_ns" not in figures:
+            print(f"burst {number}: ready did not rise")
+    limits = {"t90_ns": "max", "ready_ns": "max", "power_uw": "max",
+              "amp_mv": "min", "lo_mv": "min", "amp_at_ready_mv": "min", "tank_mv": "min"}
+    for name, kind in limits.items():
+        values = [figures[name] for figures in bursts if name in figures]
+        if len(values) == len(bursts):
+            print(f"{name} = {worst(values, kind):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

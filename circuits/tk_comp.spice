@@ -1,0 +1,24 @@
+* tk_comp five-transistor comparator
+.subckt tk_comp inp inn out nbias sleep vaux vss
+
+* input pair, 32 um2 each: 1 mV Vt sigma; w/l 8 keeps Vgs low for the tail's headroom
+XM1 mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* mirror load
+* 8/2: 2 mV Vt sigma, 0.4 V left for the pair's drains at ss_0c
+XM3 mirror mirror vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 out mirror vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tail from nbias, 5 uA for a ~30 ns output time constant
+XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sleep clamp, out shorted to the tail until ~20 ns after sleep falls
+* vaux lifts the floating output at wake and the tail takes that long to settle; out = tail is the
+* comparator's own low state, so release disturbs neither the tail nor env and ref
+XRD1 sleep hold1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD2 hold1 hold vss sky130_fd_pr__res_high_po w=0.35 l=100
+XCD hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* w 1: carries the whole tail current at half gate drive
+XM6 out hold tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tk_comp

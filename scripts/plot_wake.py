@@ -1,0 +1,45 @@
+"""Plot start-up and ready from a wake run."""
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+from measure import load_wrdata  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: plot_wake.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+        return 2
+    found = sorted(glob.glob(os.path.join(argv[1], "**", "wake.dat"), recursive=True))
+    if not found:
+        print(f"plot_wake: no wake.dat under {argv[1]}", file=sys.stderr)
+        return 1
+    print(f"plot_wake: reading {found[0]}")
+    time, columns = load_wrdata(found[0], ["tank", "lo", "v(ready)", "v(en)"])
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
+    axes[0].plot(1e9 * time, columns["tank"], linewidth=0.3, label="tank_p - tank_n")
+    axes[0].plot(1e9 * time, columns["lo"], linewidth=0.3, label="lo_p - lo_n")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right", fontsize=8)
+    axes[1].plot(1e9 * time, columns["v(en)"], label="en")
+    axes[1].plot(1e9 * time, columns["v(ready)"], label="ready")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].legend(loc="upper right", fontsize=8)
+    figure.suptitle(f"wake bench: {os.path.relpath(found[0])}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(argv[2])
+    print(f"plot_wake: wrote {argv[2]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,212 @@
+"""Known-answer tests of the bench measurements."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+import wake_post  # noqa: E402
+
+F0 = 2.45e9
+PERIOD = 1 / F0
+
+
+def sine(time, amplitude, offset=0.0):
+    return offset + amplitude * np.sin(2 * np.pi * F0 * time)
+
+
+def test_amplitude_is_half_peak_to_peak():
+    time = np.arange(0, 20e-9, 5e-12)
+    value = sine(time, 0.3, offset=0.1)
+    assert measure.amplitude(time, value, 10e-9, PERIOD) == pytest.approx(0.3, rel=0.01)
+
+
+def test_amplitude_window_outside_data_fails():
+    time = np.arange(0, 5e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude(time, sine(time, 0.3), 6e-9, PERIOD)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 10e-9, 1001)
+    ramp = np.where(time < 5e-9, time / 5e-9, (10e-9 - time) / 5e-9)
+    rise = measure.crossings(time, ramp, 0.5)
+    fall = measure.crossings(time, ramp, 0.5, rising=False)
+    assert rise == pytest.approx([2.5e-9], abs=1e-12)
+    assert fall == pytest.approx([7.5e-9], abs=1e-12)
+
+
+def test_first_reach_of_a_growing_sine():
+    time = np.arange(0, 60e-9, 5e-12)
+    start, tau = 5e-9, 4e-9
+    envelope = np.where(time > start, 0.5 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    value = envelope * np.sin(2 * np.pi * F0 * time)
+    expected = start + tau * np.log(10)
+    reach = measure.first_reach(time, value, 0.45 * 0.995, 0.0)
+    assert reach == pytest.approx(expected, abs=PERIOD)
+
+
+def test_first_reach_never_fails():
+    time = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.first_reach(time, sine(time, 0.1), 0.2, 0.0)
+
+
+def test_average_of_constant_plus_sine():
+    time = np.arange(0, 50e-9, 5e-12)
+    power = 1e-3 + sine(time, 2e-4)
+    assert measure.average(time, power, 5e-9, 45e-9) == pytest.approx(1e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "max") == 7.0
+    assert measure.worst(values, "min") == 3.0
+
+
+def test_worst_rejects_nan_and_unknown_kind():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, 2.0], "median")
+
+
+def write(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_load_rejects_missing_garbled_and_short(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "absent.dat", ["tank"])
+    path = tmp_path / "garbled.dat"
+    path.write_text("time tank\n" + "0 1\n" * 20 + "0.5 ab\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(path, ["tank"])
+    short = tmp_path / "short.dat"
+    write(short, ["time", "tank"], [[i, 0] for i in range(3)])
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(short, ["tank"])
+    nocol = tmp_path / "nocol.dat"
+    write(nocol, ["time", "tank"], [[i, 0] for i in range(20)])
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(nocol, ["lo"])
+    backwards = tmp_path / "backwards.dat"
+    write(backwards, ["time", "tank"], [[20 - i, 0] for i in range(20)])
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(backwards, ["tank"])
+
+
+def synthetic_wake(path, growth, ready_at, amplitudes, power):
+    """Two bursts of a growing sine with known figures, as the wake deck writes them."""
+    time = np.arange(0, 551e-9, 10e-12)
+    vdig = 1.8
+    en = np.zeros_like(time)
+    tank = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    ptot = np.full_like(time, 1e-6)
+    for (start, stop), tau, t_ready, amp, watts in zip(
+            [(1e-9, 251e-9), (351e-9, 551e-9)], growth, ready_at, amplitudes, power):
+        on = (time >= start) & (time < stop)
+        en[on] = vdig
+        envelope = amp * (1 - np.exp(-(time - start) / tau))
+        tank[on] = (envelope * np.sin(2 * np.pi * F0 * time))[on]
+        ready[on & (time >= start + t_ready)] = vdig
+        ptot[on] = watts
+    lo = 0.8 * tank
+    gates = np.zeros_like(time)
+    columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, gates]
+    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "gates"],
+          np.array(columns).T)
+
+
+def figures_of(capsys, path):
+    assert wake_post.main(["wake_post", str(path)]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_wake_figures_pick_the_worse_burst(tmp_path, capsys, order):
+    slow, fast = (8e-9, 4e-9)
+    growth = (slow, fast) if order == 0 else (fast, slow)
+    ready = (90e-9, 60e-9) if order == 0 else (60e-9, 90e-9)
+    amps = (0.6, 0.5) if order == 0 else (0.5, 0.6)
+    power = (700e-6, 900e-6) if order == 0 else (900e-6, 700e-6)
+    path = tmp_path / "wake.dat"
+    synthetic_wake(path, growth, ready, amps, power)
+    figures = figures_of(capsys, path)
+    assert figures["t90_ns"] == pytest.approx(1e9 * slow * np.log(10), abs=0.5)
+    assert figures["ready_ns"] == pytest.approx(90, abs=0.1)
+    assert figures["amp_mv"] == pytest.approx(0.8 * 500, rel=0.01)
+    assert figures["tank_mv"] == pytest.approx(500, rel=0.01)
+    assert figures["power_uw"] == pytest.approx(900, rel=0.01)
+    at_ready = [800 * a * (1 - np.exp(-t / tau)) for a, t, tau in zip(amps, ready, growth)]
+    assert figures["amp_at_ready_mv"] == pytest.approx(min(at_ready), rel=0.01)
+
+
+def test_wake_without_ready_prints_no_ready_figures(tmp_path, capsys):
+    path = tmp_path / "wake.dat"
+    synthetic_wake(path, (4e-9, 4e-9), (1e-6, 1e-6), (0.5, 0.5), (800e-6, 800e-6))
+    figures = figures_of(capsys, path)
+    assert "ready_ns" not in figures and "amp_at_ready_mv" not in figures
+    assert figures["t90_ns"] == pytest.approx(4 * np.log(10), abs=0.5)
+
+
+def test_wake_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "wake.dat"
+    path.write_text("time tank lo\n1 2 3\n")
+    assert wake_post.main(["wake_post", str(path)]) == 1
+
+
+def write_null_run(path, start_delay, amp=0.7, tau=1e-9):
+    time = np.arange(0, 60e-9, 10e-12)
+    en = np.where(time > 1e-9, 1.8, 0.0)
+    growth = np.clip(np.exp((time - 1e-9 - start_delay) / tau), 0, 1) * amp
+    tank = growth * np.sin(2 * np.pi * F0 * time)
+    write(path, ["time", "tank", "v(en)", "v(vdig)"],
+          np.array([time, tank, en, np.full_like(time, 1.8)]).T)
+
+
+def test_null_figures_compare_free_run_at_the_seeded_t90(tmp_path):
+    write_null_run(tmp_path / "null_seeded.dat", 6e-9)
+    write_null_run(tmp_path / "null_free.dat", 16e-9)
+    figures = wake_post.null_figures(str(tmp_path))
+    assert figures["seeded_t90_ns"] == pytest.approx(6.0 - 0.105, abs=0.3)
+    assert figures["free_t90_ns"] == pytest.approx(16.0 - 0.105, abs=0.3)
+    assert figures["free_pct"] == pytest.approx(100 * np.exp(-10), rel=0.3)
+
+
+def test_null_figures_swapped_runs_show_a_late_seed(tmp_path):
+    write_null_run(tmp_path / "null_seeded.dat", 16e-9)
+    write_null_run(tmp_path / "null_free.dat", 6e-9)
+    assert wake_post.null_figures(str(tmp_path))["free_pct"] > 90
+
+
+def test_null_figures_missing_run_fails(tmp_path):
+    write_null_run(tmp_path / "null_seeded.dat", 6e-9)
+    with pytest.raises(measure.MeasureError):
+        wake_post.null_figures(str(tmp_path))
+
+
+def test_noref_figures_report_swing_and_ready_after_enable(tmp_path):
+    time = np.arange(0, 100e-9, 10e-12)
+    en = np.where(time > 10e-9, 1.8, 0.0)
+    tank = np.where(time > 10e-9, 0.004, 0.3) * np.sin(2 * np.pi * F0 * time)
+    ready = np.where(time > 50e-9, 0.9, 0.0)
+    path = tmp_path / "noref.dat"
+    write(path, ["time", "tank", "v(ready)", "v(en)", "v(vdig)"],
+          np.array([time, tank, ready, en, np.full_like(time, 1.8)]).T)
+    figures = wake_post.noref_figures(str(path))
+    assert figures["tank_max_mv"] == pytest.approx(4.0, rel=0.02)
+    assert figures["ready_max_pct"] == pytest.approx(50.0, rel=0.01)
