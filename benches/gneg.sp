@@ -30,7 +30,7 @@ Rsleep sleep_s sleep 1k
 * references
 Ibias 0 ibias 10u
 Ribias ibias 0 1meg
-Vthr vthr_s 0 1.3
+Vthr vthr_s 0 1.6
 Rthr vthr_s vthr 10k
 
 * tank nodes forced to vdd with a differential test signal

@@ -76,6 +76,23 @@ def amplitude(time, value, stop, period, what="amplitude"):
     return float((value[mask].max() - value[mask].min()) / 2)
 
 
+def envelope_ripple(time, value, start, stop, window_length, what="ripple"):
+    """Spread of the amplitude over consecutive windows of [start, stop], as a share of its mean."""
+    window(time, start, stop, what)
+    count = int((stop - start) // window_length)
+    if count < 4:
+        raise MeasureError(f"{what}: fewer than four windows")
+    amplitudes = []
+    for index in range(count):
+        begin = start + index * window_length
+        mask = (time >= begin) & (time <= begin + window_length)
+        amplitudes.append((value[mask].max() - value[mask].min()) / 2)
+    amplitudes = np.array(amplitudes)
+    if amplitudes.mean() <= 0:
+        raise MeasureError(f"{what}: no swing")
+    return float((amplitudes.max() - amplitudes.min()) / amplitudes.mean())
+
+
 def first_reach(time, value, level, start, what="reach"):
     """First time at or after start at which |value| reaches level."""
     if level <= 0:

@@ -1,5 +1,5 @@
 * noref: ibias at 0, the LO must stay off and ready low
-.param seed_mv=0.1 vthr_v=1.3 vcrit=10 code=0 ibias_ua=0
+.param seed_mv=0.1 vthr_v=1.6 vcrit=10 code=0 ibias_ua=0
 .include $ROOT/benches/wake_body.inc
 
 .control

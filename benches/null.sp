@@ -1,5 +1,5 @@
 * null: the seeded start against a run with the seed at 0
-.param seed_mv=0.1 vthr_v=1.3 vcrit=10 code=0 ibias_ua=10
+.param seed_mv=0.1 vthr_v=1.6 vcrit=10 code=0 ibias_ua=10
 .include $ROOT/benches/wake_body.inc
 
 .control

@@ -14,7 +14,8 @@ RIB nbias 0 1meg
 XMB nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold reference
-VTHR vthr_src 0 1.6
+.param vthr_v=1.6
+VTHR vthr_src 0 {vthr_v}
 RTHR vthr_src vthr 10k
 
 * lo drive: each side through 200 fF like the pair's output cap
@@ -63,12 +64,15 @@ let trip_mv = 1000*(lo_max - lo_min)/2
 let ready_ns = 1e9*t_ready
 print trip_mv ready_ns
 
-* ready with no amplitude, first wake and re-wake
+* ready and the comparator with no amplitude, first wake and re-wake
 meas tran idle_max MAX v(ready) FROM=0 TO=100n
 meas tran rewake_max MAX v(ready) FROM=1100n TO=1250n
+meas tran idle_cmp MAX v(cmp) FROM=0 TO=100n
+meas tran rewake_cmp MAX v(cmp) FROM=1100n TO=1250n
 let idle_ready_mv = 1000*idle_max
 let rewake_ready_mv = 1000*rewake_max
-print idle_ready_mv rewake_ready_mv
+let idle_cmp_mv = 500*(idle_cmp + rewake_cmp + abs(idle_cmp - rewake_cmp))
+print idle_ready_mv rewake_ready_mv idle_cmp_mv
 
 * auxiliary rail: rise, drop and current, awake with no amplitude
 let vaux_90 = 0.9*vdig_v

@@ -1,5 +1,5 @@
 * wake: two bursts from a 0.1 mV seed
-.param seed_mv=0.1 vthr_v=1.3 vcrit=10 ibias_ua=10
+.param seed_mv=0.1 vthr_v=1.6 vcrit=10 ibias_ua=10
 .include $ROOT/benches/wake_body.inc
 
 .control
@@ -10,8 +10,10 @@ let ptot = -v(vdd_s)*i(vvdd) - v(vdig_s)*i(vvdig) + v(ibias)*i(vibm) - v(vthr_s)
 let tank = v(tank_p)-v(tank_n)
 let lo = v(lo_p)-v(lo_n)
 let gates = (v(xdut.xpair.gate_p)+v(xdut.xpair.gate_n))/2
+let vcrit = 0*gates + $vghi
+let vaux = v(xdut.vaux)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat tank lo v(ready) v(en) v(vdig) ptot gates
+wrdata wake.dat tank lo v(ready) v(en) v(vdig) ptot gates vcrit vaux
 .endc
 .end

@@ -7,10 +7,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, amplitude, average, crossings, first_after,
+from measure import (MeasureError, amplitude, average, crossings, envelope_ripple, first_after,
                      first_reach, load_wrdata, worst)
 
-PERIOD = 1 / 2.45e9
+PERIOD = 1.25 / 2.45e9
 SETTLED_BEFORE_END = 1e-9
 POWER_SPAN = 50e-9
 LO_AT = 150e-9
@@ -26,9 +26,16 @@ def burst_figures(time, columns, start, end, half):
         "amp_mv": 1e3 * amplitude(time, lo, settled_at, PERIOD, "settled amplitude"),
         "lo_mv": 1e3 * amplitude(time, lo, start + LO_AT, PERIOD, "amplitude at 150 ns"),
         "t90_ns": 1e9 * (first_reach(time, tank, 0.9 * tank_settled, start, "t90") - start),
+        "ripple_pct": 100 * envelope_ripple(time, tank, settled_at - POWER_SPAN, settled_at,
+                                            PERIOD, "settled ripple"),
         "power_uw": 1e6 * average(time, columns["ptot"], settled_at - POWER_SPAN, settled_at,
                                   "power"),
     }
+    vcrit = columns["vcrit"][0]
+    figures["start_cond_ns"] = 1e9 * (first_after(crossings(time, columns["gates"], vcrit), start,
+                                                  "gates reaching the start-up condition") - start)
+    figures["vaux_drop_mv"] = 1e3 * average(time, columns["v(vdig)"] - columns["vaux"],
+                                            settled_at - POWER_SPAN, settled_at, "vaux drop")
     rises = crossings(time, columns["v(ready)"], half)
     rises = rises[(rises >= start) & (rises <= end)]
     if rises.size:
@@ -93,7 +100,8 @@ def main(argv):
         return 0
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "wake.dat")
     try:
-        time, columns = load_wrdata(path, ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot"])
+        time, columns = load_wrdata(path, ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot",
+                                           "gates", "vcrit", "vaux"])
         half = columns["v(vdig)"][0] / 2
         starts = crossings(time, columns["v(en)"], half)
         falls = crossings(time, columns["v(en)"], half, rising=False)
@@ -110,7 +118,8 @@ def main(argv):
         print(f"burst {number}: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
         if "ready_ns" not in figures:
             print(f"burst {number}: ready did not rise")
-    limits = {"t90_ns": "max", "ready_ns": "max", "power_uw": "max",
+    limits = {"t90_ns": "max", "ready_ns": "max", "power_uw": "max", "start_cond_ns": "max",
+              "vaux_drop_mv": "max", "ripple_pct": "max",
               "amp_mv": "min", "lo_mv": "min", "amp_at_ready_mv": "min", "tank_mv": "min"}
     for name, kind in limits.items():
         values = [figures[name] for figures in bursts if name in figures]

@@ -6,12 +6,17 @@ XM1 mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.6
 XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * mirror load
-* 8/2: 2 mV Vt sigma, 0.4 V left for the pair's drains at ss_0c
+* 8/2: 1.5 mV Vt sigma, leaves 0.4 V on the mirror node at ss_0c
 XM3 mirror mirror vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4 out mirror vaux vaux sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tail from nbias, 5 uA for a ~30 ns output time constant
+* tail from nbias, 5 uA: decides in 12 ns at 20 mV overdrive
 XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail cap, 200 fF
+* env and ref jump from 0 to ~0.8 V at wake and the pair's Cgs drags the tail, and out with it, up to
+* 0.6 V; this keeps the peak below 0.4 V, well under the flop's 0.8 V clock threshold
+XCT tail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * sleep clamp, out shorted to the tail until ~20 ns after sleep falls
 * vaux lifts the floating output at wake and the tail takes that long to settle; out = tail is the

@@ -29,7 +29,7 @@ XBRP vthr rgate_p vss sky130_fd_pr__res_high_po w=0.35 l=100
 XBRN vthr rgate_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * coupling, bottom plate on the lo side
-* 6x6 um: about 75 fF against ~6 fF at the gate, so the gain is near 0.92 whatever the cap corner
+* 6x6 um: about 75 fF against ~7 fF at the gate, so the gain is near 0.92 whatever the cap corner
 XCP gate_p lo_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCN gate_n lo_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCRP rgate_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6

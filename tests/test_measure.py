@@ -40,6 +40,16 @@ def test_crossings_tell_rising_from_falling():
     assert fall == pytest.approx([7.5e-9], abs=1e-12)
 
 
+def test_ripple_of_a_steady_and_a_squegging_sine():
+    time = np.arange(0, 60e-9, 5e-12)
+    steady = sine(time, 0.5)
+    squeg = (0.5 + 0.1 * np.sin(2 * np.pi * time / 9e-9)) * sine(time, 1.0)
+    window_length = 1.25 * PERIOD
+    assert measure.envelope_ripple(time, steady, 5e-9, 55e-9, window_length) < 0.01
+    ripple = measure.envelope_ripple(time, squeg, 5e-9, 55e-9, window_length)
+    assert ripple == pytest.approx(0.4, rel=0.1)
+
+
 def test_first_reach_of_a_growing_sine():
     time = np.arange(0, 60e-9, 5e-12)
     start, tau = 5e-9, 4e-9
@@ -120,10 +130,12 @@ def synthetic_wake(path, growth, ready_at, amplitudes, power):
         ready[on & (time >= start + t_ready)] = vdig
         ptot[on] = watts
     lo = 0.8 * tank
-    gates = np.zeros_like(time)
-    columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, gates]
-    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "gates"],
-          np.array(columns).T)
+    gates = np.where(en > 0, 0.7 * (1 - np.exp(-(time % 350e-9 - 1e-9) / 2e-9)), 0.0)
+    vcrit = np.full_like(time, 0.6)
+    vaux = np.where(en > 0, vdig - 0.03, 0.0)
+    columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, gates, vcrit, vaux]
+    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "gates", "vcrit",
+                 "vaux"], np.array(columns).T)
 
 
 def figures_of(capsys, path):
@@ -151,6 +163,9 @@ def test_wake_figures_pick_the_worse_burst(tmp_path, capsys, order):
     assert figures["amp_mv"] == pytest.approx(0.8 * 500, rel=0.01)
     assert figures["tank_mv"] == pytest.approx(500, rel=0.01)
     assert figures["power_uw"] == pytest.approx(900, rel=0.01)
+    assert figures["start_cond_ns"] == pytest.approx(2 * np.log(0.7 / 0.1), abs=0.05)
+    assert figures["vaux_drop_mv"] == pytest.approx(30, rel=0.01)
+    assert figures["ripple_pct"] < 1
     at_ready = [800 * a * (1 - np.exp(-t / tau)) for a, t, tau in zip(amps, ready, growth)]
     assert figures["amp_at_ready_mv"] == pytest.approx(min(at_ready), rel=0.01)
 

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, against the requirements alone. Each
+finding below has a failing case that the reviewers could show, the fix that went into the plan, and the
+bench row or test that covers it. A second reading of the plan and the specification added S1. The change of
+the gate bias to a current-held replica, made during design, was reviewed the same way (A1). The status of
+each finding on the current netlists is kept in docs/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss_0c a pfet_01v8 has V_SG = 0.65 V, about 0.2 V under its threshold, so a header or a PMOS load
+       on vdd passes almost nothing and ready never rises.
+     - high
+     - The header gates vdig into vaux. Detector, replica and comparator run on vaux.
+     - wake at every corner (ready_time); vaux_drop_mv printed
+   * - R2
+     - A 0.1 mV DC offset only moves the operating point. The tank then starts from ramp coupling or
+       solver noise, 7 to 11 ns late, and the model cannot agree.
+     - high
+     - The seed is 0 V in the operating point and steps to 0.1 mV when the gates reach the start-up bias,
+       which the deck finds itself.
+     - null bench (null_seed), noref bench
+   * - R3
+     - Covering 2.23 to 2.67 GHz at every corner needs steps of 2.0 to 2.6 %, so the best code can lie
+       1.15 % off at the cap-high corners.
+     - high
+     - Budget per corner: f(0) >= 2.52 GHz, f(15) <= 2.38 GHz, steps <= 1.5 %, units sized with the MIM
+       edge term.
+     - trim at every corner (trim, monotonic)
+   * - R4
+     - Sizing to (gm - g_o)/2 = 2.4 x loss without the coupling divider lands at a ratio of 1.7 to 2.1 at
+       ss.
+     - high
+     - Size to (alpha gm - g_o)/2 >= 2.4 x loss with alpha from the tables.
+     - gneg (gneg_margin, alpha printed); tests/test_gmid.py
+   * - R5
+     - Ready lags the amplitude by the chain's latency, so a trip at 150 mV still passes the
+       amplitude-at-ready rows. A 5 fF coupling cap moves the trip by 50 mV over the cap corners.
+     - high
+     - A trip bench with a slow amplitude ramp and its own rows. Detector gain from large, ratio-matched
+       capacitors.
+     - trip at every corner (trip) and over 20 samples (trip_mismatch)
+   * - R6
+     - A re-wake after a short sleep finds the old envelope on the hold node and sets ready with no LO.
+     - high
+     - In sleep env is tied to ref and the comparator output is held low.
+     - wake, two bursts, every corner and 20 samples
+   * - R7
+     - At ss_0c, 20 uA charges the 2 pF of gate nodes by 0.45 V in about 45 ns, so t90 reaches 50 to 70 ns.
+     - medium
+     - A boost current well above the run current while the gates charge.
+     - wake prints start_cond_ns
+   * - R8
+     - With a fixed gate bias the pair's average current follows its gate swing, 1.5 to 2.5 mW at the
+       start-up bias.
+     - high
+     - Boost bias for start-up, run bias after ready; power measured at run bias. See also A1.
+     - wake (power); gneg prints ratio_run
+   * - R9
+     - The locked rows, run as planned, take 35 to 50 minutes of CI.
+     - medium
+     - Trim as one transient a corner, short wake bursts, 5 ps steps only where a frequency is read.
+     - .ci/run prints its own time
+   * - S1
+     - vdig rises with en already high. The ready register is never cleared and can settle at 1 with no
+       LO, and boost is then off, so the pair starts at run bias.
+     - medium
+     - en must be held low until vdig is valid, for at least 100 ns. The port table and the user guide say
+       so.
+     - none; no power-on clear is built
+   * - A1
+     - The current-held bias feeds the amplitude back into the gate bias. With C_c at 10.5 x 10.5 um the
+       amplitude at ff_0c swings with a period of about 9 ns (squegging).
+     - high
+     - C_c of 8 x 8 um; 9.5 um was the last size that held.
+     - wake at every corner (bias_loop_stable)
