@@ -24,16 +24,28 @@ def main(argv):
         return 1
     print(f"plot_wake: reading {found[0]}")
     time, columns = load_wrdata(found[0], ["tank", "lo", "v(ready)", "v(en)"])
-    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
-    axes[0].plot(1e9 * time, columns["tank"], linewidth=0.3, label="tank_p - tank_n")
-    axes[0].plot(1e9 * time, columns["lo"], linewidth=0.3, label="lo_p - lo_n")
+    nanoseconds = 1e9 * time
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6.5), dpi=100)
+    axes[0].plot(nanoseconds, columns["tank"], linewidth=0.3, label="tank_p - tank_n")
+    axes[0].plot(nanoseconds, columns["lo"], linewidth=0.3, label="lo_p - lo_n")
     axes[0].set_ylabel("V")
+    axes[0].set_title("two bursts", fontsize=9)
     axes[0].legend(loc="upper right", fontsize=8)
-    axes[1].plot(1e9 * time, columns["v(en)"], label="en")
-    axes[1].plot(1e9 * time, columns["v(ready)"], label="ready")
+
+    # zoom on the first wake
+    first = nanoseconds < 30
+    axes[1].plot(nanoseconds[first], columns["lo"][first], linewidth=0.5, label="lo_p - lo_n")
+    axes[1].plot(nanoseconds[first], columns["v(ready)"][first] / 2, label="ready / 2")
+    axes[1].plot(nanoseconds[first], columns["v(en)"][first] / 2, label="en / 2")
     axes[1].set_ylabel("V")
-    axes[1].set_xlabel("time (ns)")
+    axes[1].set_title("first wake", fontsize=9)
     axes[1].legend(loc="upper right", fontsize=8)
+
+    axes[2].plot(nanoseconds, columns["v(en)"], label="en")
+    axes[2].plot(nanoseconds, columns["v(ready)"], label="ready")
+    axes[2].set_ylabel("V")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].legend(loc="upper right", fontsize=8)
     figure.suptitle(f"wake bench: {os.path.relpath(found[0])}", fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[2])

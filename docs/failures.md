@@ -51,6 +51,39 @@ and the monotonic row are met at every corner. Two ways out are known: the tank 
 any block, replaces MIM that follows the corners, and a MOS capacitor for part of the fixed capacitance met
 all three budgets in a scratch run but converts amplitude to phase.
 
+## Detector, comparator and header
+
+**Ready set 1.9 ns after enable with no amplitude.** vaux rising pulled the floating comparator output up to
+0.9 V while sleep had already released the output clamp. Fix: the clamp releases about 20 ns after sleep
+falls, through an RC of kit resistors and a MIM.
+
+**Clamping the comparator output to vss made it worse.** The input device on the ref side conducted
+backwards and pulled the tail to 40 mV. On release the tail kicked env up by about 50 mV and lowered the trip
+for a moment. Fix: the clamp shorts the output to the tail, which is the comparator's own low state.
+
+**Comparator tail out of saturation at ss_0c.** It had 76 mV with vthr at 1.5 V. Fix: vthr of 1.6 V, with
+the replica gates taken from vthr directly.
+
+**Trip drift with temperature.** The peak detector's loss scales with temperature and moved the trip by
+22 mV from 0 to 70 C. Fix: the replica runs at four times the detector's current density, and the drift is
+now 8 mV or less.
+
+**m= on kit MOSFETs.** In these models m= scales the mismatch but not the current. Fix: separate instances.
+
+**Trip sigma of 14.7 mV,** over the 12 mV target. Fix: two replica followers a side and a 16/2 input pair.
+Sigma is now 7.7 mV over 20 samples at tt.
+
+**A trip read late by the bench.** The first ramp rose 1.2 mV/ns at the gates against a comparator lag of
+about 30 ns, so the trip read about 20 mV high, which flatters the never-early rows. Fix: a 5 uA tail and a
+ramp of 0.33 mV/ns through the trip region.
+
+**Wake glitch of 0.59 V at ff_70c.** The larger input pair's gate capacitance dragged the tail up at wake.
+Fix: a 200 fF MIM on the tail; the peak is now 0.39 V or less, 0.5 V under the ready register's clock
+threshold.
+
+**Header leakage.** The header at L = 0.15 um leaked 76 nA at ff_70c. Fix: L = 0.3 um, which leaks
+picoamperes.
+
 ## Benches
 
 **Differential vectors in control-mode measures.** `meas` rejected `v(tank_p,tank_n)`. Fix: measure a vector
