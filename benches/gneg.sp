@@ -55,13 +55,10 @@ Vcoil_n tank_n coil_n 0
 Rcoil coil_p coil_n 1.6k
 
 * mixer switch gates
-Xmix1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmix2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmix3 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmix4 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include $ROOT/benches/mixer_load.inc
 Vmix mix_s 0 0.45
-Xrmix_p mix_s lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
-Xrmix_n mix_s lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
+Xmixp lo_p mix_s 0 mixer_load
+Xmixn lo_n mix_s 0 mixer_load
 
 * detector on the LO, its rail through the header
 Xheader vaux hdr_b vdig tk_header

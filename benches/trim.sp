@@ -37,13 +37,10 @@ Rpar tank_p tank_n 1.6k
 Vseed ctn vdd PWL(0 0 2n 0 2.01n 0.1m)
 
 * mixer switch gates, two per side
-XMlp1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMlp2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMln1 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMln2 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include $ROOT/benches/mixer_load.inc
 Vmix mix_s 0 0.45
-XRmp mix_s lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=20
-XRmn mix_s lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=20
+Xmixp lo_p mix_s 0 mixer_load
+Xmixn lo_n mix_s 0 mixer_load
 
 .control
 set num_threads=1

@@ -28,13 +28,10 @@ CDP drive_p lo_p 200f
 CDN drive_n lo_n 200f
 
 * mixer load per side: two switch gates, biased at 0.45 V through 20 kOhm
+.include $ROOT/benches/mixer_load.inc
 VMB mixbias 0 0.45
-XRMP mixbias lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=19.6
-XRMN mixbias lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=19.6
-XMP1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN1 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIXP lo_p mixbias 0 mixer_load
+XMIXN lo_n mixbias 0 mixer_load
 
 * ready chain
 XHDR vaux hdr_b vdig tk_header

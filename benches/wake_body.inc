@@ -1,5 +1,6 @@
 * wake bench body, shared by the seeded and the null decks
 .include $ROOT/circuits/tahr_kindle.spice
+.include $ROOT/benches/mixer_load.inc
 
 * supplies through 1 ohm
 Vvdd vdd_s 0 {vdd}
@@ -39,14 +40,10 @@ Ln tank_n ctn 3.88n
 Rpar tank_p tank_n 1.6k
 Bseed ctn vdd V={seed_mv*1m}*(0.5+0.5*tanh((v(xdut.xpair.gate_p)+v(xdut.xpair.gate_n)-2*vcrit)/2m))
 
-* mixer switch gates, two per side
-XMlp1 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMlp2 0 lo_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMln1 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMln2 0 lo_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mixer switch gates
 Vmix mix_s 0 0.45
-XRmp mix_s lo_p 0 sky130_fd_pr__res_high_po w=0.35 l=20
-XRmn mix_s lo_n 0 sky130_fd_pr__res_high_po w=0.35 l=20
+Xmixp lo_p mix_s 0 mixer_load
+Xmixn lo_n mix_s 0 mixer_load
 
 * ready load
 Xrl ready 0 0 vdig vdig ready_l sky130_fd_sc_hd__inv_1
@@ -58,12 +55,8 @@ Vprn pr_n vdd DC 0 AC 0.5 180
 Iprobe 0 pr_ibias 10u
 Xprobe pr_p pr_n pr_lop pr_lon pr_ibias pr_nbias vdig 0 0 vdig 0 tk_pair
 Xprbank pr_p pr_n code0 code1 code2 code3 vdd vdig 0 tk_bank
-XMqp1 0 pr_lop 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMqp2 0 pr_lop 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMqn1 0 pr_lon 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMqn2 0 pr_lon 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRqp mix_s pr_lop 0 sky130_fd_pr__res_high_po w=0.35 l=20
-XRqn mix_s pr_lon 0 sky130_fd_pr__res_high_po w=0.35 l=20
+Xprmixp pr_lop mix_s 0 mixer_load
+Xprmixn pr_lon mix_s 0 mixer_load
 
 .control
 set num_threads=1

@@ -17,4 +17,4 @@ benches are in `benches/`.
 | R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the schematic; the model's ramp comes with the model |
 | R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see docs/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the schematic |
 | R9 CI time | One transient a corner for trim, two short bursts for wake, 5 ps only in trim. `.ci/run` prints its own time. | closed |
-| S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. | closed by the stated requirement; no power-on clear and no vdig-ramp run |
+| S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
