@@ -58,9 +58,9 @@ named is the deck in `benches/`. `docs/datasheet.md` has every row at its worst 
 | trip amplitude at the mixer gates | 422 mV | | 416 to 429 mV over the corners | >= 360 mV | trip |
 | trip amplitude, 20 mismatch samples | 408 to 439 mV | | | >= 360 mV | trip |
 
-The amplitude at ready lies far above the trip point because ready follows the amplitude through the
-detector and comparator while the tank is still growing at boost bias. The trip bench ramps the amplitude
-slowly to read the trip point itself.
+The amplitude at ready lies far above the trip point because the tank grows through the trip point in a
+few nanoseconds and settles at its larger boost amplitude before the detector and comparator have raised
+ready. The trip bench ramps the amplitude slowly to read the trip point itself.
 
 Frequency of every code at tt (trim bench, GHz):
 
