@@ -39,7 +39,7 @@ with the coupling divider taken into account.
 
 ## Results
 
-All figures below are from `signoff run signoff/tahr_kindle.toml` on the schematic netlists (no block is
+All figures below are from `signoff run signoff/tahr_kindle.toml` in the CI run of commit 0691a10, on the schematic netlists (no block is
 drawn yet), at the typical corner tt (0.75 V, vdig 1.8 V, 27 C) unless a column says otherwise. The bench
 named is the deck in `benches/`. `docs/datasheet.md` has every row at its worst corner.
 
@@ -49,7 +49,7 @@ named is the deck in `benches/`. `docs/datasheet.md` has every row at its worst 
 | gates at the start-up bias after en | 2.0 ns | 2.0 ns | | | wake |
 | ready after en | 12.4 ns | 14.0 ns | 20.4 ns (ss_70c, code 15) | 150 ns | wake |
 | amplitude at the mixer gates when ready rises | 1103 mV | 1090 mV | 900 mV (ss_70c, code 15) | >= 360 mV | wake |
-| settled amplitude at the mixer gates, run bias | 640 mV | 648 mV | 567 mV (ss_70c, code 15) | >= 400 mV | wake |
+| settled amplitude at the mixer gates, run bias | 640 mV | 648 mV | 566 mV (ss_0c, code 15) | >= 400 mV | wake |
 | power from vdd, vdig and ibias, run bias | 631 uW | 633 uW | | <= 1600 uW | wake |
 | header drop (vdig to vaux), run bias | 10.5 mV | 10.5 mV | | | wake |
 | negative conductance over tank loss, boost | 3.44 | 3.42 | 2.91 (ss_70c, code 15) | >= 2 | gneg |
