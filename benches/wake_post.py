@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, amplitude, average, crossings, envelope_ripple, first_after,
                      first_reach, load_wrdata, worst)
 
-PERIOD = 1.25 / 2.45e9
+# Amplitude window: one cycle and a quarter at 2.45 GHz still holds a whole cycle of code 15.
+WINDOW = 1.25 / 2.45e9
 SETTLED_BEFORE_END = 1e-9
 POWER_SPAN = 50e-9
 LO_AT = 150e-9
@@ -20,14 +21,14 @@ def burst_figures(time, columns, start, end, half):
     """Figures of one burst, from en's rising crossing to its fall or the end of the run."""
     tank, lo = columns["tank"], columns["lo"]
     settled_at = end - SETTLED_BEFORE_END
-    tank_settled = amplitude(time, tank, settled_at, PERIOD, "settled tank amplitude")
+    tank_settled = amplitude(time, tank, settled_at, WINDOW, "settled tank amplitude")
     figures = {
         "tank_mv": 1e3 * tank_settled,
-        "amp_mv": 1e3 * amplitude(time, lo, settled_at, PERIOD, "settled amplitude"),
-        "lo_mv": 1e3 * amplitude(time, lo, start + LO_AT, PERIOD, "amplitude at 150 ns"),
+        "amp_mv": 1e3 * amplitude(time, lo, settled_at, WINDOW, "settled amplitude"),
+        "lo_mv": 1e3 * amplitude(time, lo, start + LO_AT, WINDOW, "amplitude at 150 ns"),
         "t90_ns": 1e9 * (first_reach(time, tank, 0.9 * tank_settled, start, "t90") - start),
         "ripple_pct": 100 * envelope_ripple(time, tank, settled_at - POWER_SPAN, settled_at,
-                                            PERIOD, "settled ripple"),
+                                            WINDOW, "settled ripple"),
         "power_uw": 1e6 * average(time, columns["ptot"], settled_at - POWER_SPAN, settled_at,
                                   "power"),
     }
@@ -41,7 +42,7 @@ def burst_figures(time, columns, start, end, half):
     if rises.size:
         ready = float(rises[0])
         figures["ready_ns"] = 1e9 * (ready - start)
-        figures["amp_at_ready_mv"] = 1e3 * amplitude(time, lo, ready, PERIOD, "amplitude at ready")
+        figures["amp_at_ready_mv"] = 1e3 * amplitude(time, lo, ready, WINDOW, "amplitude at ready")
     return figures
 
 
@@ -55,10 +56,10 @@ def null_figures(folder):
                             f"{name} en rise")
         runs[name] = (time, columns["tank"], start)
     time, tank, start = runs["seeded"]
-    settled = amplitude(time, tank, time[-1], PERIOD, "seeded settled amplitude")
+    settled = amplitude(time, tank, time[-1], WINDOW, "seeded settled amplitude")
     reach = first_reach(time, tank, 0.9 * settled, start, "seeded t90")
     free_time, free_tank, free_start = runs["free"]
-    free = amplitude(free_time, free_tank, free_start + (reach - start), PERIOD,
+    free = amplitude(free_time, free_tank, free_start + (reach - start), WINDOW,
                      "unseeded amplitude")
     figures = {"seeded_t90_ns": 1e9 * (reach - start), "free_pct": 100 * free / settled}
     try:
