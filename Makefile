@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 0
 
-.PHONY: all run test pytest signoff pending clean
+.PHONY: all run test pytest layout signoff pending clean
 
 all: test
 
@@ -13,7 +13,14 @@ run:
 	signoff sim signoff/tahr_kindle.toml wake --corner $(CORNER) --at code=$(CODE) --out build/run
 	python3 scripts/plot_wake.py build/run docs/wake_$(CORNER).png
 
-test: pytest signoff pending
+test: pytest layout signoff pending
+
+# draw the core blocks into build/gds/CELL.gds
+layout:
+	@for script in $(wildcard layout/tk_*.py); do \
+		echo "== $$script"; \
+		python3 $$script || exit 1; \
+	done
 
 pytest:
 	python3 -m pytest -q tests
