@@ -11,7 +11,7 @@ all: test
 # run the wake bench at one corner and plot start-up and ready
 run:
 	signoff sim signoff/tahr_kindle.toml wake --corner $(CORNER) --at code=$(CODE) --out build/run
-	python3 scripts/plot_wake.py build/run docs/wake_$(CORNER).png
+	python3 scripts/plot_wake.py build/run doc/wake_$(CORNER).png
 
 test: pytest layout signoff pending
 

@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation, against the
 finding below has a failing case that the reviewers could show, the fix that went into the plan, and the
 bench row or test that covers it. A second reading of the plan and the specification added S1. The change of
 the gate bias to a current-held replica, made during design, was reviewed the same way (A1). The status of
-each finding on the current netlists is kept in docs/review.md.
+each finding on the current netlists is kept in doc/review.md.
 
 .. list-table::
    :header-rows: 1

@@ -81,7 +81,7 @@ def table(rows, values):
 
 
 def main(argv):
-    output = argv[1] if len(argv) > 1 else "docs/datasheet.md"
+    output = argv[1] if len(argv) > 1 else "doc/datasheet.md"
     try:
         rows = load_rows(CONFIG)
         values = load_values(VALUES)

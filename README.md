@@ -41,7 +41,7 @@ with the coupling divider taken into account.
 
 All figures below are from `signoff run signoff/tahr_kindle.toml` in the CI run of commit 0691a10, on the schematic netlists (no block is
 drawn yet), at the typical corner tt (0.75 V, vdig 1.8 V, 27 C) unless a column says otherwise. The bench
-named is the deck in `benches/`. `docs/datasheet.md` has every row at its worst corner.
+named is the deck in `benches/`. `doc/datasheet.md` has every row at its worst corner.
 
 | figure | code 0 | code 15 | worst corner | limit | bench |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Frequency of every code at tt (trim bench, GHz):
 Code 6 lies 0.32 % from 2.45 GHz at tt, and the best code lies within 0.35 % at every corner. The largest
 step is 1.35 % at tt and 1.44 % at ss.
 
-![Start-up and ready at tt](docs/wake_tt.png)
+![Start-up and ready at tt](doc/wake_tt.png)
 
 
 ## Ports
@@ -112,7 +112,7 @@ OPEN means that everything that failed is listed in `signoff/pending`. The Pytho
 
 | command | does |
 |---|---|
-| `make run` | runs the wake bench at tt (CORNER and CODE can be set) and plots start-up and ready to docs/wake_tt.png |
+| `make run` | runs the wake bench at tt (CORNER and CODE can be set) and plots start-up and ready to doc/wake_tt.png |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
@@ -129,7 +129,7 @@ OPEN means that everything that failed is listed in `signoff/pending`. The Pytho
 | `gmid/` | gm/ID table sweeps and the pair sizing |
 | `signoff/` | the specification's limits (a copy of the locked file), the project's configuration and the pending list |
 | `tests/` | pytest suites, planted faults in `tests/faults/` |
-| `doc/`, `docs/` | the design review record, the status of each finding, the failure notes and plots |
+| `doc/` | the design review record, the status of each finding, the failure notes and plots |
 
 ## Not built yet
 

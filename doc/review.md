@@ -15,6 +15,6 @@ benches are in `benches/`.
 | R5 ready rows cannot see the trip point | The trip bench ramps the amplitude at lo_p/lo_n slower than the chain and reads it where ready rises (rows trip at every corner, trip_mismatch over 20 samples). | closed on the schematic |
 | R6 re-wake from a stale envelope | In sleep env is tied to ref and the comparator output is clamped low. The wake bench runs two bursts 100 ns apart at every corner and over 20 mismatch samples (rows ready_not_early, ready_not_early_mismatch). | partly open: the case with vdd rising after en is not run yet |
 | R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the schematic; the model's ramp comes with the model |
-| R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see docs/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the schematic |
+| R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the schematic |
 | R9 CI time | One transient a corner for trim, two short bursts for wake, 5 ps only in trim. `.ci/run` prints its own time. | closed |
 | S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
