@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 0
 
-.PHONY: all run test pytest layout signoff pending clean
+.PHONY: all run test pytest layout signoff pending crossings clean
 
 all: test
 
@@ -30,6 +30,10 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.md
+crossings: layout
+	python3 scripts/crossings.py
 
 pending:
 	@echo "== signoff/pending"

@@ -45,8 +45,10 @@ Vmix mix_s 0 0.45
 Xmixp lo_p mix_s 0 mixer_load
 Xmixn lo_n mix_s 0 mixer_load
 
-* ready load
-Xrl ready 0 0 vdig vdig ready_l sky130_fd_sc_hd__inv_1
+* ready load on a rail of its own, so the IP's supply currents leave it out
+Vvdigl vdigl_s 0 {vdig}
+Rvdigl vdigl_s vdigl 1
+Xrl ready 0 0 vdigl vdigl ready_l sky130_fd_sc_hd__inv_1
 Crl ready 0 10f
 
 * start-up probe: a copy of the pair with bank and mixer load, drains forced

@@ -15,6 +15,8 @@ WINDOW = 1.25 / 2.45e9
 SETTLED_BEFORE_END = 1e-9
 POWER_SPAN = 50e-9
 LO_AT = 150e-9
+SLEEP_SETTLE = 50e-9
+SLEEP_GUARD = 1e-9
 
 
 def burst_figures(time, columns, start, end, half):
@@ -44,6 +46,16 @@ def burst_figures(time, columns, start, end, half):
         figures["ready_ns"] = 1e9 * (ready - start)
         figures["amp_at_ready_mv"] = 1e3 * amplitude(time, lo, ready, WINDOW, "amplitude at ready")
     return figures
+
+
+def sleep_power(time, psupply, falls, starts):
+    """Average supply power of the IP asleep, from SLEEP_SETTLE after en falls to just before the next wake."""
+    for fall in falls:
+        later = starts[starts > fall]
+        if later.size:
+            return average(time, psupply, fall + SLEEP_SETTLE, float(later[0]) - SLEEP_GUARD,
+                           "sleep power")
+    raise MeasureError("no sleep between two bursts")
 
 
 def null_figures(folder):
@@ -102,7 +114,7 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "wake.dat")
     try:
         time, columns = load_wrdata(path, ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot",
-                                           "gates", "vcrit", "vaux"])
+                                           "psupply", "gates", "vcrit", "vaux"])
         half = columns["v(vdig)"][0] / 2
         starts = crossings(time, columns["v(en)"], half)
         falls = crossings(time, columns["v(en)"], half, rising=False)
@@ -112,6 +124,7 @@ def main(argv):
         for start in starts:
             end = first_after(falls, start, "en fall") if np.any(falls > start) else time[-1]
             bursts.append(burst_figures(time, columns, start, end, half))
+        sleep_nw = 1e9 * sleep_power(time, columns["psupply"], falls, starts)
     except MeasureError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
@@ -126,6 +139,7 @@ def main(argv):
         values = [figures[name] for figures in bursts if name in figures]
         if len(values) == len(bursts):
             print(f"{name} = {worst(values, kind):.6g}")
+    print(f"sleep_nw = {sleep_nw:.6g}")
     return 0
 
 

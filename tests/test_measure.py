@@ -121,6 +121,7 @@ def synthetic_wake(path, growth, ready_at, amplitudes, power):
     tank = np.zeros_like(time)
     ready = np.zeros_like(time)
     ptot = np.full_like(time, 1e-6)
+    psupply = np.full_like(time, 3e-9)
     for (start, stop), tau, t_ready, amp, watts in zip(
             [(1e-9, 251e-9), (351e-9, 551e-9)], growth, ready_at, amplitudes, power):
         on = (time >= start) & (time < stop)
@@ -129,13 +130,15 @@ def synthetic_wake(path, growth, ready_at, amplitudes, power):
         tank[on] = (envelope * np.sin(2 * np.pi * F0 * time))[on]
         ready[on & (time >= start + t_ready)] = vdig
         ptot[on] = watts
+        psupply[on] = watts
     lo = 0.8 * tank
     gates = np.where(en > 0, 0.7 * (1 - np.exp(-(time % 350e-9 - 1e-9) / 2e-9)), 0.0)
     vcrit = np.full_like(time, 0.6)
     vaux = np.where(en > 0, vdig - 0.03, 0.0)
-    columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, gates, vcrit, vaux]
-    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "gates", "vcrit",
-                 "vaux"], np.array(columns).T)
+    columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, psupply, gates, vcrit,
+               vaux]
+    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates",
+                 "vcrit", "vaux"], np.array(columns).T)
 
 
 def figures_of(capsys, path):
@@ -166,6 +169,7 @@ def test_wake_figures_pick_the_worse_burst(tmp_path, capsys, order):
     assert figures["start_cond_ns"] == pytest.approx(2 * np.log(0.7 / 0.1), abs=0.05)
     assert figures["vaux_drop_mv"] == pytest.approx(30, rel=0.01)
     assert figures["ripple_pct"] < 1
+    assert figures["sleep_nw"] == pytest.approx(3, rel=0.01)
     at_ready = [800 * a * (1 - np.exp(-t / tau)) for a, t, tau in zip(amps, ready, growth)]
     assert figures["amp_at_ready_mv"] == pytest.approx(min(at_ready), rel=0.01)
 
@@ -225,3 +229,17 @@ def test_noref_figures_report_swing_and_ready_after_enable(tmp_path):
     figures = wake_post.noref_figures(str(path))
     assert figures["tank_max_mv"] == pytest.approx(4.0, rel=0.02)
     assert figures["ready_max_pct"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_sleep_power_averages_the_settled_gap():
+    time = np.arange(0, 400e-9, 10e-12)
+    psupply = np.where((time > 250e-9) & (time < 350e-9), 2e-9, 600e-6)
+    psupply = np.where((time > 250e-9) & (time < 260e-9), 1e-4, psupply)
+    falls, starts = np.array([250e-9]), np.array([1e-9, 350e-9])
+    assert wake_post.sleep_power(time, psupply, falls, starts) == pytest.approx(2e-9, rel=0.05)
+
+
+def test_sleep_power_without_a_gap_fails():
+    time = np.arange(0, 400e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        wake_post.sleep_power(time, np.ones_like(time), np.array([250e-9]), np.array([1e-9]))
