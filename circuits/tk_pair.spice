@@ -28,19 +28,14 @@ XMS2 bias gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=
 XCO1 lo_p tank_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCO2 lo_n tank_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire-load estimate: MIM bottom plates on the drains
-* metal3 to substrate, 12.4 aF/um2 and 41 aF/um, for C_c and C_o
-CBP1 tank_p vss 5.2f
-CBP2 tank_n vss 5.2f
-
 * bias reference, 2.5 uA/um at 10 uA
 * The diode closes through RNB (2 kOhm), which keeps the other blocks' mirror gates off the drain.
-XMREF ibias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREF ibias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRNB ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * mirror legs, 10 uA each, switches near minimum with vdig on their gates
-XMRUN leg nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBST legb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRUN leg nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMBST legb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XSWB leg boost legb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSWE pgate bias_en leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

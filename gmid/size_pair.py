@@ -21,6 +21,9 @@ G_BANK = 0.10e-3
 G_LOAD = 0.04e-3
 G_RB_BUDGET = 0.06e-3
 
+# wiring from each drain to vss, from the extraction of the drawn pair
+C_TANK_WIRING = 9.8e-15
+
 # start-up targets at the slow corners
 BOOST_TARGET = 2.4
 RUN_TARGET = 1.3
@@ -54,7 +57,7 @@ def read_design(path=CIRCUIT):
     for raw in text.splitlines():
         if raw and raw[0] in "XxCc" and not raw.startswith("*"):
             lines[raw.split()[0].upper()] = raw
-    needed = ["XM1", "XCC1", "XRB1", "CBP1", "XMREF", "XMRUN", "XMBST", "XMPD", "XMPO"]
+    needed = ["XM1", "XCC1", "XRB1", "XMREF", "XMRUN", "XMBST", "XMPD", "XMPO"]
     missing = [name for name in needed if name not in lines]
     if missing:
         raise lut.TableError(f"{path} lacks {', '.join(missing)}")
@@ -69,8 +72,6 @@ def read_design(path=CIRCUIT):
     run = _params(lines["XMRUN"])["w"] / ref
     boost = _params(lines["XMBST"])["w"] / ref
     pmos = _params(lines["XMPO"])["w"] / _params(lines["XMPD"])["w"]
-    bottom = lines["CBP1"].split()[3]
-    scale = {"f": 1e-15, "p": 1e-12}[bottom[-1].lower()]
     return Design(
         finger_um=finger,
         pair_fingers=int(pair["nf"]),
@@ -80,7 +81,7 @@ def read_design(path=CIRCUIT):
         cc_l=cc["l"],
         rb_w=rb["w"],
         rb_l=rb["l"],
-        bottom_plate_f=float(bottom[:-1]) * scale,
+        bottom_plate_f=C_TANK_WIRING,
         run_mirror=run * pmos,
         boost_mirror=(run + boost) * pmos,
     )
