@@ -1,4 +1,6 @@
-* trim: frequency of every code in one transient
+* trim: frequency of every code in one transient, tank loaded by the whole LO
+.include $ROOT/circuits/tahr_kindle.spice
+.include $ROOT/benches/mixer_load.inc
 
 * supplies through 1 ohm
 Vvdd vdd_s 0 {vdd}
@@ -6,15 +8,15 @@ Rvdd vdd_s vdd 1
 Vvdig vdig_s 0 {vdig}
 Rvdig vdig_s vdig 1
 
-* bias on from the operating point, boost until 15 ns
+* enable at 1 ns, then held high; the wake logic runs boost until ready
+Ven en_s 0 PWL(0 0 0.95n 0 1.05n {vdig})
+Ren en_s en 1k
+
+* bias and threshold references
 Iib 0 ibias 10u
 Rib ibias 0 1Meg
-Ven en_s 0 {vdig}
-Ren en_s bias_en 1k
-Venb enb_s 0 0
-Renb enb_s bias_en_b 1k
-Vbst bst_s 0 PULSE(0 {vdig} 14.95n 100p 100p 1u 2u)
-Rbst bst_s boost_b 1k
+Vthr vthr_s 0 1.6
+Rthr vthr_s vthr 10k
 
 * code steps every 20 ns from 45 ns, 0 to 15
 Vc0 c0_s 0 PULSE(0 {vdig} 44.95n 100p 100p 19.9n 40n)
@@ -26,21 +28,27 @@ Rc1 c1_s code1 1k
 Rc2 c2_s code2 1k
 Rc3 c3_s code3 1k
 
-* oscillator core
-Xpair tank_p tank_n lo_p lo_n ibias nbias bias_en bias_en_b boost_b vdig 0 tk_pair
-Xbank tank_p tank_n code0 code1 code2 code3 vdd vdig 0 tk_bank
+* the whole LO: pair, bank, header, detector, comparator and wake logic
+Xdut vdd 0 vdig tank_p tank_n lo_p lo_n en code0 code1 code2 code3 ibias vthr ready tahr_kindle
 
-* coil halves, the seed stepping in series with the tank_n half at 2 ns
+* coil halves, the seed stepping in series with the tank_n half at 6 ns
+* The step comes after the pair's gates reach their start-up bias at every corner; a step before
+* that decays before the pair has gain.
 Lp tank_p vdd 3.88n
 Ln tank_n ctn 3.88n
 Rpar tank_p tank_n 1.6k
-Vseed ctn vdd PWL(0 0 2n 0 2.01n 0.1m)
+Vseed ctn vdd PWL(0 0 6n 0 6.01n 0.1m)
 
 * mixer switch gates, two per side
-.include $ROOT/benches/mixer_load.inc
 Vmix mix_s 0 0.45
 Xmixp lo_p mix_s 0 mixer_load
 Xmixn lo_n mix_s 0 mixer_load
+
+* ready load on a rail of its own
+Vvdigl vdigl_s 0 {vdig}
+Rvdigl vdigl_s vdigl 1
+Xrl ready 0 0 vdigl vdigl ready_l sky130_fd_sc_hd__inv_1
+Crl ready 0 10f
 
 .control
 set num_threads=1
