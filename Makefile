@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 0
 
-.PHONY: all run test pytest layout signoff pending crossings clean
+.PHONY: all run test pytest layout pictures signoff pending crossings clean
 
 all: test
 
@@ -20,6 +20,13 @@ layout:
 	@for script in $(wildcard layout/tk_*.py); do \
 		echo "== $$script"; \
 		python3 $$script || exit 1; \
+	done
+
+# layout pictures for the documentation
+pictures:
+	@for script in $(wildcard layout/tk_*.py); do \
+		cell=$$(basename $$script .py); \
+		python3 $$script --png doc/$$cell.png || exit 1; \
 	done
 
 pytest:

@@ -6,57 +6,14 @@ import sys
 
 import gdstk
 
-# layers (GDS layer, datatype)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-M1 = (68, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-PIN = {M1: (68, 16)}
-TEXT = {M1: (68, 5)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from sky130 import (DIFF, LI, LICON, M1, MCON, NPC, NSDM, NWELL, POLY, PSDM, TAP,  # noqa: E402
+                    box, cut_array, label, rect, write)
 
 WIDTH = 2.0                     # finger width: four fingers make the schematic's 8 um
 LENGTH = 0.3                    # as in the schematic
 FINGERS = 4
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def box(cell, layer, x, y, width, height):
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def cut_array(cell, layer, x0, y0, x1, y1, size, space):
-    """Cuts of one size centred in a box, as many as fit."""
-    nx = max(1, int((x1 - x0 - size) // (size + space)) + 1)
-    ny = max(1, int((y1 - y0 - size) // (size + space)) + 1)
-    sx = (x0 + x1 - (nx * size + (nx - 1) * space)) / 2
-    sy = (y0 + y1 - (ny * size + (ny - 1) * space)) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = sx + i * (size + space)
-            y = sy + j * (size + space)
-            rect(cell, layer, x, y, x + size, y + size)
-
-
-def label(cell, layer, x, y, width, height, name):
-    box(cell, layer, x, y, width, height)
-    box(cell, PIN[layer], x, y, width, height)
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def header(cell):
@@ -106,50 +63,10 @@ def header(cell):
     box(cell, MCON, -1.0, -0.525, 0.17, 0.17)
     rect(cell, NWELL, -1.6, -0.6, right + 0.5, WIDTH + 0.5)
 
-# plot colours, drawing layers only
-COLOURS = [
-    (NWELL, "#d8f0d8"), (DIFF, "#3a9a3a"), (TAP, "#8a8a2a"), (POLY, "#d03030"),
-    (LI, "#8080e0"), (M1, "#3050c0"),
-]
-
-
-def plot(cell, path, width):
-    """Layout picture for the documentation."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    polygons = cell.get_polygons()
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 0.4))
-    for layer, colour in COLOURS:
-        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
-        if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45))
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(cell.name)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    print(f"{cell.name}: wrote {path}")
-
-
 def main():
-    # run from the project root; --png PATH also draws the layout picture
-    out = os.path.join("build", "gds")
-    os.makedirs(out, exist_ok=True)
-    lib = gdstk.Library("tk_header", unit=1e-6, precision=5e-9)
-    cell = lib.new_cell("tk_header")
+    cell = gdstk.Cell("tk_header")
     header(cell)
-    path = os.path.join(out, "tk_header.gds")
-    lib.write_gds(path)
-    print(f"tk_header: wrote {path}")
-    if "--png" in sys.argv:
-        plot(cell, sys.argv[sys.argv.index("--png") + 1], 4.0)
-    return 0
+    return write(cell, sys.argv, 4.0)
 
 
 if __name__ == "__main__":

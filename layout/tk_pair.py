@@ -6,6 +6,11 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from sky130 import (CAPM, DIFF, LI, LICON, LVTN, M1, M2, M3, M4, MCON, NPC, NSDM,  # noqa: E402
+                    NWELL, POLY, POLYRES, PSDM, RPM, TAP, TEXT, VIA1, VIA2, VIA3, write)
+
 # sizes, as in the tk_pair netlist
 PAIR_UNITS = 6             # two-finger units a side of the pair, 12 fingers
 FINGER_W = 2.0             # pair and sense finger width
@@ -24,32 +29,9 @@ SWITCH_W = 1.0
 SWITCH_L = 0.15
 INVERTER_N_W = 0.5
 
-OUT = "build/gds/tk_pair.gds"
-PNG = "doc/tk_pair.png"
 
-# sky130 layers
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-RPM = (86, 20)
-POLYRES = (66, 13)
-LVTN = (125, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+# sky130 layers, with this script's metal names
+MET1, MET2, MET3, MET4 = M1, M2, M3, M4
 
 # cut sizes and spacings
 CUTS = {LICON: (0.17, 0.17), MCON: (0.17, 0.19), VIA1: (0.15, 0.17),
@@ -502,36 +484,4 @@ for layer, x, y, text in labels:
     texttype = TEXT[layer]
     cell.add(gdstk.Label(text, (-y, x), layer=texttype[0], texttype=texttype[1]))
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-library = gdstk.Library("tk_pair", unit=1e-6, precision=5e-9)
-library.add(cell)
-library.write_gds(OUT)
-(xmin, ymin), (xmax, ymax) = cell.bounding_box()
-print(f"wrote {OUT}: {xmax - xmin:.2f} x {ymax - ymin:.2f} um")
-
-# plot of the drawn layers, with --png
-if "--png" in sys.argv[1:]:
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    figure, axes = plt.subplots(figsize=(4.2, 7.0), dpi=110)
-    for layer, colour, alpha in ((NWELL, "#c8c8c8", 0.5), (DIFF, "#2ca02c", 0.6), (TAP, "#8fbc8f", 0.6),
-                                 (POLY, "#d62728", 0.6), (LI, "#9467bd", 0.35), (MET1, "#1f77b4", 0.35),
-                                 (MET2, "#ff7f0e", 0.35), (MET3, "#17becf", 0.3), (CAPM, "#8c564b", 0.4),
-                                 (MET4, "#e377c2", 0.3)):
-        polygons = [polygon.points for polygon in cell.polygons
-                    if (polygon.layer, polygon.datatype) == layer]
-        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha))
-    for text in cell.labels:
-        axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center")
-    axes.set_xlim(xmin - 1, xmax + 1)
-    axes.set_ylim(ymin - 1, ymax + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("tk_pair", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(PNG)
-    print(f"wrote {PNG}")
+sys.exit(write(cell, sys.argv, 4.2, names=True))
