@@ -205,12 +205,17 @@ def mim(x0, y0, side):
 
 # ---------------------------------------------------------------- pair row
 # Drawn with the row along x, the p half above it (y > 0) and the n half below; the cell is turned a
-# quarter at the end, so the halves mirror about a vertical axis and the bias block lies to the north.
+# quarter at the end, so the halves mirror about a vertical axis (the row by a half turn, below) and
+# the bias block lies to the north.
 
-# gate sequence along the row (A is XM1, B is XM2): dummy, A B A B A B, sense, B A B A B A, dummy
-# Each half of the row mirrors the other, so the centroids of XM1 and XM2 both sit on the sense fingers.
-units = ["A", "B"] * (PAIR_UNITS // 2)
-sequence = ["dummy"] + units + ["sense"] + units[::-1] + ["dummy"]
+# gate sequence along the row (A is XM1, B is XM2): dummy, A B B A A B, sense, A B B A A B, dummy
+# A half turn about the sense fingers gives the same row with XM1 and XM2 exchanged, so with the
+# mirrored parts around it both sides carry the same extracted capacitance, with no imbalance to
+# start the tank before its seed. Even gradients cancel; the centroids of XM1 and XM2 lie 0.16 um
+# either side of the sense fingers, the nearest that a half turn allows with 2-finger units.
+units = ["A", "B", "B", "A", "A", "B"]
+assert len(units) == PAIR_UNITS
+sequence = ["dummy"] + units + ["sense"] + units + ["dummy"]
 gate_count = sum(1 if unit == "dummy" else 2 for unit in sequence)
 row_length = 2 * END_STRIP + gate_count * PAIR_L + (gate_count - 1) * STRIP
 row_x0 = -row_length / 2
@@ -339,7 +344,8 @@ for side, tank, lo in ((1, "tank_p", "lo_p"), (-1, "tank_n", "lo_n")):
     bias_x1 = rb_heads[1]
 
 # bias junction on the row's axis
-box(MET2, strips[sense_index] - 0.17, -BIAS_BUS, bias_x1 + 0.3, BIAS_BUS)
+# The line also runs west over the whole row, so it crosses as many fingers of each side.
+box(MET2, -ring_x - TAP_W - 0.5, -BIAS_BUS, bias_x1 + 0.3, BIAS_BUS)
 box(MET2, bias_x1 - 0.3, -GATE_BUS[1], bias_x1 + 0.3, GATE_BUS[1])
 
 # ---------------------------------------------------------------- bias block
