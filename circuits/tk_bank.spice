@@ -2,9 +2,9 @@
 .subckt tk_bank tank_p tank_n code0 code1 code2 code3 vdd vdig vss
 
 * fixed tank capacitance, bottom plate (c1) on vss
-* 17.87 um: 639 fF a side, centres the tuning range on 2.45 GHz with the whole LO's load (extracted)
-XCFP tank_p vss sky130_fd_pr__cap_mim_m3_1 w=17.87 l=17.87
-XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=17.87 l=17.87
+* 17.84 um: 637 fF a side, centres the tuning range on 2.45 GHz with the whole LO's load (extracted)
+XCFP tank_p vss sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
+XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
 
 * Bit k holds 2^k units. A unit is one MIM a side, top plate (c0) on the switch node and bottom
 * plate on the tank, with 14.5 um of switch. Each MIM is a separate instance, so units mismatch

@@ -21,7 +21,7 @@ PAD = [0.33, 0.45, 0.5, 0.5, 0.5]
 PITCH = 6.0                     # row pitch: unit, switch slice and gate bar
 UNIT = 3.82                     # unit MIM side, as in the schematic
 FINGER = 2.9                    # switch finger, five a unit
-FIXED = 17.87                   # fixed MIM side, as in the schematic
+FIXED = 17.84                   # fixed MIM side, as in the schematic
 RES_LENGTH = {3: 20, 2: 20, 1: 40, 0: 40}
 
 # Bit of each row from the top: the MSB's eight units sit on every other row and the
@@ -32,7 +32,7 @@ ROW_BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 # plates to its neighbour's, so one bit's step depended on the other's state: the pitch
 # and this order give the most even steps of the orders swept.
 LINE_OF_BIT = {0: 0, 2: 1, 3: 2, 1: 3}
-LINE_START = 2.4
+LINE_START = 3.0                # clear of the four code pairs' met3 by 0.34 um
 LINE_PITCH = 1.2
 
 # Unit MIMs keep 1.34 um from any metal3 but their own plate, so they start 1.55 um past the
@@ -43,15 +43,28 @@ CAP_INNER = LINE_START + 3 * LINE_PITCH + 1.8
 SHEET_BOTTOM = -48.0
 FIXED_TOP = -50.0
 RES_TOP = -47.0
-JOG_Y = {0: -86.0, 3: -86.0, 1: -87.0, 2: -87.0}
+JOG_Y = {3: -80.0, 2: -82.0, 1: -84.0, 0: -86.0}
 U_Y = {3: -93.0, 2: -94.0, 1: -95.0, 0: -96.0}
 VDIG_Y = -98.0
 VSS_Y = -103.5
 VDD_Y = -104.6
 
+# Code lines in met3 over the switches, a mirrored pair a bit, at +-CODE_X. Each slice taps
+# the right line from its top gate bar and the left one from its bottom bar at +-TAP_X.
+CODE_X = {0: 0.32, 1: 0.96, 2: 1.6, 3: 2.24}
+CODE_WIDTH = 0.34
+TAP_X = 1.3
+
+# The code lines run on 6 um above the top row's straps, and the array sits 6 um higher than
+# the drawn bottom parts need, which puts the resistors 8.8 um below the bottom row's straps,
+# past Magic's 8 um coupling halo. Both ends of the switch column then look alike, so the
+# half-turn slices couple alike to a and b. Switch-node lines drawn on to the top too coupled
+# bit 0's line to bit 2's over its whole length and cut bit 0's step by a sixth with bit 2 on.
+END_MARGIN = 6.0
+ARRAY_Y = 6.0
+
 # drivers along the bottom, and the vss straps of the fixed MIMs
-CODE_X = {0: -1.2, 1: -0.4, 2: 0.4, 3: 1.2}
-DRIVER_X = {0: -11.0, 1: -6.295, 2: 1.0, 3: 7.0}
+DRIVER_X = {0: -11.0, 1: -5.995, 2: 1.0, 3: 7.0}
 STRAP_X = 12.3
 
 def stack(cell, x, y, low, high):
@@ -132,7 +145,7 @@ def line_x(side, bit):
 
 
 def row_y(row):
-    return (7 - row) * PITCH
+    return (7 - row) * PITCH + ARRAY_Y
 
 
 def switch_slice(cell, y0, bit):
@@ -140,7 +153,8 @@ def switch_slice(cell, y0, bit):
 
     The slice maps onto itself when turned half a turn with a and b exchanged, so both
     switch nodes see the same junction and wiring. a strips join a strap above, b strips
-    one below, and the gate bar below that taps the bit's code line.
+    one below; a gate bar lies under each strap and taps the bit's code line on the side
+    its strap leaves free.
     """
     half = FINGER / 2
     strips, gates = mos(cell, -1.27, y0 - half, FINGER, 0.15, 5, "nlvt")
@@ -162,15 +176,19 @@ def switch_slice(cell, y0, bit):
     box(cell, VIA1, xb, (bottom[0] + bottom[1]) / 2, 0.15, 0.15)
     box(cell, M2, xb, (bottom[0] + bottom[1]) / 2, 0.5, 0.5)
 
-    # gate bar and its code tap
-    bar = (y0 - half - 1.5, y0 - half - 1.05)
-    for g in gates:
-        rect(cell, POLY, g - 0.075, bar[0], g + 0.075, y0 - half)
-    rect(cell, POLY, -1.45, bar[0], 1.45, bar[1])
-    x = CODE_X[bit]
-    y = (bar[0] + bar[1]) / 2
-    poly_contact(cell, x, y)
-    stack(cell, x, y, 0, 3)
+    # gate bars and code taps, top right and bottom left
+    for side, ends in ((1, top), (-1, bottom)):
+        edge = y0 + side * half
+        for g in gates:
+            rect(cell, POLY, g - 0.075, edge, g + 0.075, ends[1] if side > 0 else ends[0])
+        rect(cell, POLY, side * (gates[0] - 0.075), ends[0], side * (TAP_X + 0.225), ends[1])
+        x = side * TAP_X
+        y = (ends[0] + ends[1]) / 2
+        poly_contact(cell, x, y)
+        stack(cell, x, y, 0, 2)
+        cx = side * CODE_X[bit]
+        rect(cell, M2, x, ends[0], cx + 0.2 * (1 if cx > x else -1), ends[1])
+        box(cell, VIA2, cx, y, 0.2, 0.2)
 
 
 def unit_row(cell, row):
@@ -188,7 +206,7 @@ def unit_row(cell, row):
 
 
 def bank(cell):
-    """The whole bank, symmetric about x = 0: tank_p on the left, tank_n on the right."""
+    """The whole bank, mirrored about x = 0 but for the half-turn switch slices: tank_p on the left."""
     top = row_y(0) + UNIT / 2
     bottom = row_y(len(ROW_BITS) - 1) - UNIT / 2
 
@@ -261,18 +279,27 @@ def resistors(cell):
             rect(cell, layer, x0, lowest - 0.2, x1, RES_TOP + 0.2)
 
 
-def code_lines(cell):
-    """Code lines in met3 from the gate bars down to the drivers.
+def line_top():
+    """Upper end of the code lines."""
+    return row_y(0) + FINGER / 2 + 0.75 + END_MARGIN
 
-    The outer lines turn first, so no two lines cross.
+
+def code_lines(cell):
+    """Code lines in met3, a mirrored pair a bit, joined in met4 below the bank and run to the drivers.
+
+    Each pair turns below the resistors' tank ends, where no switch node is near, and the
+    outer pairs turn first, so no two lines cross.
     """
     for bit in range(4):
-        top = max(row_y(r) for r, b in enumerate(ROW_BITS) if b == bit) - FINGER / 2 - 1.275
         x = CODE_X[bit]
+        jog = JOG_Y[bit]
         target = DRIVER_X[bit] + 1.295
-        rect(cell, M3, x - 0.2, top + 0.25, x + 0.2, JOG_Y[bit] - 0.2)
-        rect(cell, M3, x - 0.2, JOG_Y[bit] - 0.2, target + 0.2 * (1 if target > x else -1), JOG_Y[bit] + 0.2)
-        rect(cell, M3, target - 0.2, JOG_Y[bit] + 0.2, target + 0.2, -102.525)
+        for side in (-1, 1):
+            rect(cell, M3, side * x - CODE_WIDTH / 2, line_top(), side * x + CODE_WIDTH / 2, jog - 0.2)
+            box(cell, VIA3, side * x, jog, 0.2, 0.2)
+        rect(cell, M4, min(-x, target) - 0.2, jog - 0.2, max(x, target) + 0.2, jog + 0.2)
+        box(cell, VIA3, target, jog, 0.2, 0.2)
+        rect(cell, M3, target - 0.2, jog + 0.2, target + 0.2, -102.525)
         label(cell, M3, target, -101.5, 0.4, 0.6, f"code{bit}")
 
 
