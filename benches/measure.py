@@ -1,7 +1,5 @@
 """Waveform measurements for the tahr-kindle benches."""
 
-import math
-
 import numpy as np
 
 
@@ -113,15 +111,3 @@ def average(time, value, start, stop, what="average"):
     """Time average of value over [start, stop]."""
     mask = window(time, start, stop, what)
     return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
-
-
-def worst(values, kind):
-    """The worse of several bursts: the largest for a maximum limit, the smallest for a minimum."""
-    values = [float(v) for v in values]
-    if not values or any(math.isnan(v) for v in values):
-        raise MeasureError("no value to pick a worst from")
-    if kind == "max":
-        return max(values)
-    if kind == "min":
-        return min(values)
-    raise MeasureError(f"unknown kind {kind!r}")

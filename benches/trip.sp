@@ -4,8 +4,8 @@
 VVDIG vdig_src 0 {vdig}
 RVDIG vdig_src vdig 1
 
-* enable: wake at 0, sleep at 1000 ns, wake again at 1100 ns with no amplitude
-VEN en_src 0 PWL(0 0 100p {vdig} 1000n {vdig} 1000.1n 0 1100n 0 1100.1n {vdig})
+* enable: wake at 0, sleep at 700 ns, wake again at 800 ns with no amplitude
+VEN en_src 0 PWL(0 0 100p {vdig} 700n {vdig} 700.1n 0 800n 0 800.1n {vdig})
 REN en_src en 1k
 
 * bias reference, a copy of the pair's replica diode
@@ -19,9 +19,9 @@ VTHR vthr_src 0 {vthr_v}
 RTHR vthr_src vthr 10k
 
 * lo drive: each side through 200 fF like the pair's output cap
-* source amplitude per side: none to 100 ns, 180 mV at 150 ns (about 315 mV at the gates),
-* then 0.19 mV/ns (0.33 mV/ns at the gates) to 330 mV at 950 ns, off at 1000 ns
-BAMP amp 0 V = time < 100n ? 0 : time < 150n ? 0.18*(time-100n)/50n : time < 950n ? 0.18+0.15*(time-150n)/800n : time < 1000n ? 0.33 : 0
+* source amplitude per side: none to 100 ns, 230 mV at 150 ns (about 340 mV at the gates),
+* then 0.24 mV/ns (0.35 mV/ns at the gates) to 360 mV (about 535 mV) at 700 ns, then off
+BAMP amp 0 V = time < 100n ? 0 : time < 150n ? 0.23*(time-100n)/50n : time < 700n ? 0.23+0.13*(time-150n)/550n : 0
 BSP drive_p 0 V = 0.45 + v(amp)*sin(2*pi*2.45e9*time)
 BSN drive_n 0 V = 0.45 - v(amp)*sin(2*pi*2.45e9*time)
 CDP drive_p lo_p 200f
@@ -49,7 +49,7 @@ CLD ready 0 10f
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(ready) v(vaux) v(en) v(env) v(ref) v(cmp) i(VVDIG)
-tran 10p 1250n 0 10p
+tran 10p 900n 0 10p
 
 * first rise of ready, and the amplitude over the cycle before it
 let lo_diff = v(lo_p) - v(lo_n)
@@ -63,9 +63,9 @@ print trip_mv ready_ns
 
 * ready and the comparator with no amplitude, first wake and re-wake
 meas tran idle_max MAX v(ready) FROM=0 TO=100n
-meas tran rewake_max MAX v(ready) FROM=1100n TO=1250n
+meas tran rewake_max MAX v(ready) FROM=800n TO=900n
 meas tran idle_cmp MAX v(cmp) FROM=0 TO=100n
-meas tran rewake_cmp MAX v(cmp) FROM=1100n TO=1250n
+meas tran rewake_cmp MAX v(cmp) FROM=800n TO=900n
 let idle_ready_mv = 1000*idle_max
 let rewake_ready_mv = 1000*rewake_max
 let idle_cmp_mv = 500*(idle_cmp + rewake_cmp + abs(idle_cmp - rewake_cmp))

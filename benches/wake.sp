@@ -1,13 +1,13 @@
-* wake: two bursts from a 0.1 mV seed
+* wake: one burst from a 0.1 mV seed, then a sleep
 .param seed_mv=0.1 vthr_v=1.6 vcrit=10 ibias_ua=10
-.include $ROOT/benches/wake_body.inc
+.include $ROOT/benches/steady_body.inc
 
 .control
 * only what the figures read
 save v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ready) v(en) v(vdig) v(xdut.vaux)
 save v(vdd_s) v(vdig_s) v(ibias) v(vthr_s) i(vvdd) i(vvdig) i(vibm) i(vthr)
 save v(xdut.xpair.gate_p) v(xdut.xpair.gate_n)
-tran 10p 551n 0 10p
+tran 10p 301n 0 10p
 
 * waveforms for the figures
 let ptot = -v(vdd_s)*i(vvdd) - v(vdig_s)*i(vvdig) + v(ibias)*i(vibm) - v(vthr_s)*i(vthr)

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, amplitude, average, crossings, envelope_ripple, first_after,
-                     first_reach, load_wrdata, worst)
+                     first_reach, load_wrdata)
 
 # Amplitude window: one cycle and a quarter at 2.45 GHz still holds a whole cycle of code 15.
 WINDOW = 1.25 / 2.45e9
@@ -16,7 +16,6 @@ SETTLED_BEFORE_END = 1e-9
 POWER_SPAN = 50e-9
 LO_AT = 150e-9
 SLEEP_SETTLE = 50e-9
-SLEEP_GUARD = 1e-9
 
 
 def burst_figures(time, columns, start, end, half):
@@ -48,14 +47,9 @@ def burst_figures(time, columns, start, end, half):
     return figures
 
 
-def sleep_power(time, psupply, falls, starts):
-    """Average supply power of the IP asleep, from SLEEP_SETTLE after en falls to just before the next wake."""
-    for fall in falls:
-        later = starts[starts > fall]
-        if later.size:
-            return average(time, psupply, fall + SLEEP_SETTLE, float(later[0]) - SLEEP_GUARD,
-                           "sleep power")
-    raise MeasureError("no sleep between two bursts")
+def sleep_power(time, psupply, fall):
+    """Average supply power of the IP asleep, from SLEEP_SETTLE after en falls to the end of the run."""
+    return average(time, psupply, fall + SLEEP_SETTLE, float(time[-1]), "sleep power")
 
 
 def null_figures(folder):
@@ -118,28 +112,18 @@ def main(argv):
         half = columns["v(vdig)"][0] / 2
         starts = crossings(time, columns["v(en)"], half)
         falls = crossings(time, columns["v(en)"], half, rising=False)
-        if starts.size != 2:
-            raise MeasureError(f"expected two bursts, found {starts.size} rising edges of en")
-        bursts = []
-        for start in starts:
-            end = first_after(falls, start, "en fall") if np.any(falls > start) else time[-1]
-            bursts.append(burst_figures(time, columns, start, end, half))
-        sleep_nw = 1e9 * sleep_power(time, columns["psupply"], falls, starts)
+        if starts.size != 1 or falls.size != 1 or falls[0] < starts[0]:
+            raise MeasureError(f"expected one burst and a sleep, found {starts.size} rising and "
+                               f"{falls.size} falling edges of en")
+        figures = burst_figures(time, columns, float(starts[0]), float(falls[0]), half)
+        figures["sleep_nw"] = 1e9 * sleep_power(time, columns["psupply"], float(falls[0]))
     except MeasureError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
-    for number, figures in enumerate(bursts, 1):
-        print(f"burst {number}: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
-        if "ready_ns" not in figures:
-            print(f"burst {number}: ready did not rise")
-    limits = {"t90_ns": "max", "ready_ns": "max", "power_uw": "max", "start_cond_ns": "max",
-              "vaux_drop_mv": "max", "ripple_pct": "max",
-              "amp_mv": "min", "lo_mv": "min", "amp_at_ready_mv": "min", "tank_mv": "min"}
-    for name, kind in limits.items():
-        values = [figures[name] for figures in bursts if name in figures]
-        if len(values) == len(bursts):
-            print(f"{name} = {worst(values, kind):.6g}")
-    print(f"sleep_nw = {sleep_nw:.6g}")
+    if "ready_ns" not in figures:
+        print("wake_post: ready did not rise")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -18,12 +18,16 @@ XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 * 0.6 V; this keeps the peak below 0.4 V, well under the flop's 0.8 V clock threshold
 XCT tail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* sleep clamp, out shorted to the tail until ~20 ns after sleep falls
+* sleep clamp, out shorted to the tail at once when sleep rises and until ~20 ns after it falls
 * vaux lifts the floating output at wake and the tail takes that long to settle; out = tail is the
 * comparator's own low state, so release disturbs neither the tail nor env and ref
 XRD1 sleep hold1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD2 hold1 hold vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCD hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* A diode from sleep charges hold within a ns, so a short sleep clears a high output before the
+* next wake. Without it, after a 5 ns sleep at ff the output stayed high into the wake and gave the
+* ready register no edge, and after the next 10 ns sleep it rose with 3 mV at the gates.
+XMDC sleep sleep hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * w 1: carries the whole tail current at half gate drive
 XM6 out hold tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tk_comp

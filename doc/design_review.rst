@@ -83,3 +83,44 @@ each finding on the current netlists is kept in doc/review.md.
      - high
      - C_c of 8 x 8 um; 9.5 um was the last size that held.
      - wake at every corner (bias_loop_stable)
+   * - F1
+     - The current-held bias loop was shown only by a settled-ripple row with no step, no boost-to-run
+       change and no samples, so a loop near squegging passed it. The onset (C_c of 10.5 um against 8 um)
+       was a hand estimate.
+     - high
+     - None to the pair yet. The step bench shows the loop damped at every corner, the worst decay ratio
+       0.45 (ss_0c, code 0, boost to run). At ff_0c, code 0, C_c scaled to 1.2x in area gives 0.57 on the
+       vdd step and 1.4x gives 0.79, decaying but not squegging, so the margin to a ratio of 0.5 is under
+       1.2x.
+     - step at every corner, codes 0 and 15 (bias_step_decay), 20 samples at ss_0c, code 0
+       (bias_step_decay_mismatch); margin runs recorded in doc/failures.md
+   * - F2
+     - vdd ramped from 0 to 0.75 V in 2 ns, 30 ns after en, raised ready at 34.8 ns with 0.7 mV at the
+       mixer gates (tt, code 15). The step reaches both detector gates through C_o and the coupling caps,
+       and the replica gates, on a DC bias, do not see it.
+     - high
+     - The replica gate takes one coupling cap from lo_p and one from lo_n, the size of the detector's, and
+       the replica copies the detector (two followers, equal sink current), so a common-mode step moves
+       env and ref alike and only the swing can trip. The caps (4.5 um) add about 45 fF a side on lo_p and
+       lo_n. The trip sigma is 17 mV over 10 samples at ss_0c and at ff_70c, over the 12 mV target.
+     - order at every corner, vdd ramps of 1, 5 and 20 ns from en and 30 ns after it and the mixer bias
+       30 ns late (order_not_early, order_ready_time), 20 samples at ss_0c and ff_70c
+       (order_not_early_mismatch)
+   * - F3
+     - After an en-low of 10 to 35 ns the comparator output could be unclamped while vaux rises, because
+       the clamp engages as slowly as it releases.
+     - medium
+     - The clamp engages at once: a diode from sleep charges its hold node within a ns, and the release
+       stays slow. Without it, with the final detector at ff_70c, a 5 ns sleep left the comparator output
+       high into the next wake, and after the next 10 ns sleep ready rose 0.6 ns after en with 3.3 mV at the
+       gates.
+     - rewake at every corner (rewake_5ns to rewake_50ns); trip bench's re-wake ready level and idle
+       comparator peak as max rows (trip_ready_low, trip_idle_cmp)
+   * - F4
+     - At boost amplitude with vthr at 1.65 V the detector follower gates reach about 2.0 V against vss,
+       over the 1.8 V devices' rating. No row checked device voltages.
+     - high
+     - The followers sit in an isolated p-well with the bulk on the source, and the taps moved three string
+       units below vthr. The bank's on switches reach 1.97 V (vdig on the gate, the switch nodes dipping
+       below vss) and are still open.
+     - stress at ff_0c and ff_70c, codes 0 and 15 (device_voltage)

@@ -10,17 +10,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from datasheet import limit_text, load_rows, load_values  # noqa: E402
 
 CONFIG = "crossings/tahr_kindle.toml"
-# benches with a code sweep run at code 15 alone
-RUNS = {"coded": (["gneg", "wake"], ["--at", "code=15"]), "uncoded": (["trip", "trim"], [])}
+LIMITS = "signoff/tahr_kindle.limits.toml"
+REFERENCE_CORNERS = ["tt", "ss_0c", "ff_70c"]
+
+# benches with a code sweep run at code 15 alone; the reference cases run at locked corners
+RUNS = {
+    "coded": (["gneg", "wake"], None, ["--at", "code=15"]),
+    "uncoded": (["trip", "trim"], None, []),
+    "ibias": (["wake"], REFERENCE_CORNERS, ["--at", "code=15", "--at", "ibias_ua=8,12"]),
+}
 OUT = "build/crossings"
 DOC = "doc/crossings.md"
 
 
-def crossing_corners(config):
-    """The corners that the crossings file adds to the sign-off configuration."""
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    return [corner for corner in data.get("corner", [])]
+def corners_of(path):
+    """The corners that one configuration file defines itself."""
+    with open(path, "rb") as handle:
+        return list(tomllib.load(handle).get("corner", []))
 
 
 def describe(corner):
@@ -50,8 +56,10 @@ def write_doc(corners, rows, values, made_at):
              "",
              "Each case runs the benches once at a crossing of the specification's ranges that the locked "
              "corners leave out, on the netlists the sign-off configuration names (extracted where a block "
-             "has its layout key). Code 15 only, no mismatch samples. A row's limit is the specification's "
-             "or the project's, as in the sign-off configuration.",
+             "has its layout key). Code 15 only, no mismatch samples. The ibias cases run the wake bench "
+             f"with the bias reference at 8 and 12 uA at {', '.join(REFERENCE_CORNERS)}. A row's limit is "
+             "the specification's or the project's, as in the sign-off configuration; the run folders are "
+             f"under {OUT}.",
              "",
              "| case | corner | row | limit | value | unit | netlist | status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -64,12 +72,13 @@ def write_doc(corners, rows, values, made_at):
                 continue
             here = [r for r in records if r["where"].split()[0] == name]
             for record in here:
+                case = record["where"].split(" ", 1)[1] if " " in record["where"] else ""
                 status = "met" if met(row, record["value"]) else "missed"
                 if row.get("stretch"):
                     status += " (stretch)"
                 if status == "missed":
                     missed.append(f"{name} {row_name}")
-                lines.append(f"| {name} | {describe(corner)} | {row_name} | {limit_text(row)} | "
+                lines.append(f"| {name} {case} | {describe(corner)} | {row_name} | {limit_text(row)} | "
                              f"{record['value']:.4g} | {record['unit']} | {record['netlist']} | {status} |")
     lines += ["", f"Missed: {', '.join(missed) if missed else 'none'}.", ""]
     with open(DOC, "w") as handle:
@@ -78,11 +87,12 @@ def write_doc(corners, rows, values, made_at):
 
 
 def main():
-    corners = crossing_corners(CONFIG)
-    names = ",".join(corner["name"] for corner in corners)
+    crossing = [corner["name"] for corner in corners_of(CONFIG)]
+    corners = corners_of(CONFIG) + corners_of(LIMITS)
     values, failed = {}, []
-    for run, (benches, extra) in RUNS.items():
-        print(f"crossings: {len(corners)} corners, benches {' '.join(benches)} {' '.join(extra)}")
+    for run, (benches, where, extra) in RUNS.items():
+        names = ",".join(where or crossing)
+        print(f"crossings: {run}: corners {names}, benches {' '.join(benches)} {' '.join(extra)}")
         out = os.path.join(OUT, run)
         command = ["signoff", "sim", CONFIG, *benches, "--corner", names, "--samples", "0",
                    *extra, "--out", out, "-j", os.environ.get("JOBS", str(os.cpu_count()))]

@@ -72,19 +72,6 @@ def test_average_of_constant_plus_sine():
     assert measure.average(time, power, 5e-9, 45e-9) == pytest.approx(1e-3, rel=0.01)
 
 
-@pytest.mark.parametrize("values", [(3.0, 7.0), (7.0, 3.0)])
-def test_worst_in_both_orders(values):
-    assert measure.worst(values, "max") == 7.0
-    assert measure.worst(values, "min") == 3.0
-
-
-def test_worst_rejects_nan_and_unknown_kind():
-    with pytest.raises(measure.MeasureError):
-        measure.worst([1.0, float("nan")], "max")
-    with pytest.raises(measure.MeasureError):
-        measure.worst([1.0, 2.0], "median")
-
-
 def write(path, header, rows):
     with open(path, "w") as handle:
         handle.write(" ".join(header) + "\n")
@@ -113,28 +100,22 @@ def test_load_rejects_missing_garbled_and_short(tmp_path):
         measure.load_wrdata(backwards, ["tank"])
 
 
-def synthetic_wake(path, growth, ready_at, amplitudes, power):
-    """Two bursts of a growing sine with known figures, as the wake deck writes them."""
-    time = np.arange(0, 551e-9, 10e-12)
+def synthetic_wake(path, tau, t_ready, amp, watts, asleep=3e-9):
+    """One burst of a growing sine and a sleep, with known figures, as the wake deck writes them."""
+    time = np.arange(0, 301e-9, 10e-12)
     vdig = 1.8
-    en = np.zeros_like(time)
-    tank = np.zeros_like(time)
-    ready = np.zeros_like(time)
-    ptot = np.full_like(time, 1e-6)
-    psupply = np.full_like(time, 3e-9)
-    for (start, stop), tau, t_ready, amp, watts in zip(
-            [(1e-9, 251e-9), (351e-9, 551e-9)], growth, ready_at, amplitudes, power):
-        on = (time >= start) & (time < stop)
-        en[on] = vdig
-        envelope = amp * (1 - np.exp(-(time - start) / tau))
-        tank[on] = (envelope * np.sin(2 * np.pi * F0 * time))[on]
-        ready[on & (time >= start + t_ready)] = vdig
-        ptot[on] = watts
-        psupply[on] = watts
+    start, stop = 1e-9, 201e-9
+    on = (time >= start) & (time < stop)
+    en = np.where(on, vdig, 0.0)
+    envelope = amp * (1 - np.exp(-(time - start) / tau))
+    tank = np.where(on, envelope * np.sin(2 * np.pi * F0 * time), 0.0)
+    ready = np.where(on & (time >= start + t_ready), vdig, 0.0)
+    ptot = np.where(on, watts, 1e-6)
+    psupply = np.where(on, watts, asleep)
     lo = 0.8 * tank
-    gates = np.where(en > 0, 0.7 * (1 - np.exp(-(time % 350e-9 - 1e-9) / 2e-9)), 0.0)
+    gates = np.where(on, 0.7 * (1 - np.exp(-(time - start) / 2e-9)), 0.0)
     vcrit = np.full_like(time, 0.6)
-    vaux = np.where(en > 0, vdig - 0.03, 0.0)
+    vaux = np.where(on, vdig - 0.03, 0.0)
     columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, psupply, gates, vcrit,
                vaux]
     write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates",
@@ -151,35 +132,43 @@ def figures_of(capsys, path):
     return printed
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_wake_figures_pick_the_worse_burst(tmp_path, capsys, order):
-    slow, fast = (8e-9, 4e-9)
-    growth = (slow, fast) if order == 0 else (fast, slow)
-    ready = (90e-9, 60e-9) if order == 0 else (60e-9, 90e-9)
-    amps = (0.6, 0.5) if order == 0 else (0.5, 0.6)
-    power = (700e-6, 900e-6) if order == 0 else (900e-6, 700e-6)
+@pytest.mark.parametrize("tau, t_ready", [(8e-9, 40e-9), (4e-9, 25e-9)])
+def test_wake_figures_of_a_known_burst(tmp_path, capsys, tau, t_ready):
     path = tmp_path / "wake.dat"
-    synthetic_wake(path, growth, ready, amps, power)
+    synthetic_wake(path, tau, t_ready, 0.5, 900e-6)
     figures = figures_of(capsys, path)
-    assert figures["t90_ns"] == pytest.approx(1e9 * slow * np.log(10), abs=0.5)
-    assert figures["ready_ns"] == pytest.approx(90, abs=0.1)
+    assert figures["t90_ns"] == pytest.approx(1e9 * tau * np.log(10), abs=0.5)
+    assert figures["ready_ns"] == pytest.approx(1e9 * t_ready, abs=0.1)
     assert figures["amp_mv"] == pytest.approx(0.8 * 500, rel=0.01)
+    assert figures["lo_mv"] == pytest.approx(0.8 * 500, rel=0.01)
     assert figures["tank_mv"] == pytest.approx(500, rel=0.01)
     assert figures["power_uw"] == pytest.approx(900, rel=0.01)
     assert figures["start_cond_ns"] == pytest.approx(2 * np.log(0.7 / 0.1), abs=0.05)
     assert figures["vaux_drop_mv"] == pytest.approx(30, rel=0.01)
     assert figures["ripple_pct"] < 1
     assert figures["sleep_nw"] == pytest.approx(3, rel=0.01)
-    at_ready = [800 * a * (1 - np.exp(-t / tau)) for a, t, tau in zip(amps, ready, growth)]
-    assert figures["amp_at_ready_mv"] == pytest.approx(min(at_ready), rel=0.01)
+    at_ready = 800 * 0.5 * (1 - np.exp(-t_ready / tau))
+    assert figures["amp_at_ready_mv"] == pytest.approx(at_ready, rel=0.01)
 
 
 def test_wake_without_ready_prints_no_ready_figures(tmp_path, capsys):
     path = tmp_path / "wake.dat"
-    synthetic_wake(path, (4e-9, 4e-9), (1e-6, 1e-6), (0.5, 0.5), (800e-6, 800e-6))
+    synthetic_wake(path, 4e-9, 1e-6, 0.5, 800e-6)
     figures = figures_of(capsys, path)
     assert "ready_ns" not in figures and "amp_at_ready_mv" not in figures
     assert figures["t90_ns"] == pytest.approx(4 * np.log(10), abs=0.5)
+
+
+def test_wake_without_a_sleep_fails(tmp_path, capsys):
+    path = tmp_path / "wake.dat"
+    time = np.arange(0, 200e-9, 10e-12)
+    en = np.where(time > 1e-9, 1.8, 0.0)
+    zero = np.zeros_like(time)
+    write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates",
+                 "vcrit", "vaux"],
+          np.array([time, zero, zero, zero, en, np.full_like(time, 1.8), zero, zero, zero, zero,
+                    zero]).T)
+    assert wake_post.main(["wake_post", str(path)]) == 1
 
 
 def test_wake_garbled_file_fails(tmp_path, capsys):
@@ -231,15 +220,14 @@ def test_noref_figures_report_swing_and_ready_after_enable(tmp_path):
     assert figures["ready_max_pct"] == pytest.approx(50.0, rel=0.01)
 
 
-def test_sleep_power_averages_the_settled_gap():
-    time = np.arange(0, 400e-9, 10e-12)
-    psupply = np.where((time > 250e-9) & (time < 350e-9), 2e-9, 600e-6)
-    psupply = np.where((time > 250e-9) & (time < 260e-9), 1e-4, psupply)
-    falls, starts = np.array([250e-9]), np.array([1e-9, 350e-9])
-    assert wake_post.sleep_power(time, psupply, falls, starts) == pytest.approx(2e-9, rel=0.05)
+def test_sleep_power_averages_from_the_settle_time():
+    time = np.arange(0, 300e-9, 10e-12)
+    psupply = np.where(time > 200e-9, 2e-9, 600e-6)
+    psupply = np.where((time > 200e-9) & (time < 240e-9), 1e-4, psupply)
+    assert wake_post.sleep_power(time, psupply, 200e-9) == pytest.approx(2e-9, rel=0.01)
 
 
-def test_sleep_power_without_a_gap_fails():
-    time = np.arange(0, 400e-9, 10e-12)
+def test_sleep_power_past_the_run_fails():
+    time = np.arange(0, 220e-9, 10e-12)
     with pytest.raises(measure.MeasureError):
-        wake_post.sleep_power(time, np.ones_like(time), np.array([250e-9]), np.array([1e-9]))
+        wake_post.sleep_power(time, np.ones_like(time), 200e-9)

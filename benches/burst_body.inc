@@ -1,16 +1,6 @@
-* wake bench body, shared by the seeded and the null decks
+* one-burst bench body: top level, coil, seed and loads
 .include $ROOT/circuits/tahr_kindle.spice
 .include $ROOT/benches/mixer_load.inc
-
-* supplies through 1 ohm
-Vvdd vdd_s 0 {vdd}
-Rvdd vdd_s vdd 1
-Vvdig vdig_s 0 {vdig}
-Rvdig vdig_s vdig 1
-
-* two bursts: en rises at 1 ns and 351 ns, falls at 251 ns
-Ven en_s 0 PWL(0 0 0.95n 0 1.05n {vdig} 250.95n {vdig} 251.05n 0 350.95n 0 351.05n {vdig})
-Ren en_s en 1k
 
 * static code pins
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
@@ -24,10 +14,7 @@ Rc1 c1_s code1 1k
 Rc2 c2_s code2 1k
 Rc3 c3_s code3 1k
 
-* bias and threshold references
-Iib 0 ibias_s {ibias_ua*1u}
-Rib ibias_s 0 1Meg
-Vibm ibias_s ibias 0
+* threshold reference
 Vthr vthr_s 0 {vthr_v}
 Rthr vthr_s vthr 10k
 
@@ -35,13 +22,14 @@ Rthr vthr_s vthr 10k
 Xdut vdd 0 vdig tank_p tank_n lo_p lo_n en code0 code1 code2 code3 ibias vthr ready tahr_kindle
 
 * coil halves; the seed sits in series with the tank_n half
+* The seed steps in once the gates reach the start-up bias and vdd is within 10 % of its value,
+* because with vdd late the pair has no gain before that.
 Lp tank_p vdd 3.88n
 Ln tank_n ctn 3.88n
 Rpar tank_p tank_n 1.6k
-Bseed ctn vdd V={seed_mv*1m}*(0.5+0.5*tanh((v(xdut.xpair.gate_p)+v(xdut.xpair.gate_n)-2*vcrit)/2m))
+Bseed ctn vdd V={seed_mv*1m}*(0.5+0.5*tanh((v(xdut.xpair.gate_p)+v(xdut.xpair.gate_n)-2*vcrit)/2m))*(0.5+0.5*tanh((v(vdd)-0.9*vdd)/2m))
 
-* mixer switch gates
-Vmix mix_s 0 0.45
+* mixer switch gates, biased from mix_s
 Xmixp lo_p mix_s 0 mixer_load
 Xmixn lo_n mix_s 0 mixer_load
 
@@ -52,13 +40,23 @@ Xrl ready 0 0 vdigl vdigl ready_l sky130_fd_sc_hd__inv_1
 Crl ready 0 10f
 
 * start-up probe: a copy of the pair with bank and mixer load, drains forced
-Vprp pr_p vdd DC 0 AC 0.5
-Vprn pr_n vdd DC 0 AC 0.5 180
+* It has supplies, code pins and mixer bias of its own, so the search sees settled supplies whatever
+* the deck ramps, and quiet nodes let the simulator bypass its devices once the search is done,
+* which halves the cost of the transient on the extracted core.
+Vprv pr_vdd 0 {vdd}
+Vprd pr_vdig 0 {vdig}
+Vprm pr_mix 0 0.45
+Vprc0 pr_c0 0 {vdig*b0}
+Vprc1 pr_c1 0 {vdig*b1}
+Vprc2 pr_c2 0 {vdig*b2}
+Vprc3 pr_c3 0 {vdig*b3}
+Vprp pr_p pr_vdd DC 0 AC 0.5
+Vprn pr_n pr_vdd DC 0 AC 0.5 180
 Iprobe 0 pr_ibias 10u
-Xprobe pr_p pr_n pr_lop pr_lon pr_ibias pr_nbias vdig 0 0 vdig 0 tk_pair
-Xprbank pr_p pr_n code0 code1 code2 code3 vdd vdig 0 tk_bank
-Xprmixp pr_lop mix_s 0 mixer_load
-Xprmixn pr_lon mix_s 0 mixer_load
+Xprobe pr_p pr_n pr_lop pr_lon pr_ibias pr_nbias pr_vdig 0 0 pr_vdig 0 tk_pair
+Xprbank pr_p pr_n pr_c0 pr_c1 pr_c2 pr_c3 pr_vdd pr_vdig 0 tk_bank
+Xprmixp pr_lop pr_mix 0 mixer_load
+Xprmixn pr_lon pr_mix 0 mixer_load
 
 .control
 set num_threads=1

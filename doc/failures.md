@@ -92,3 +92,164 @@ made with `let`.
 **Loop counters lost across analyses.** Vectors made with `let` belong to the current plot, so a counter made
 before `op` was gone after it. Fix: the probe bisection keeps its state in `set` variables and loops with
 `repeat`.
+
+## Pair layout
+
+The runs named here are the pair_gneg bench through `signoff sim signoff/tk_pair.toml`, on the extracted
+netlist of `layout/tk_pair.py` unless `--schematic` is named, and a scratch deck where one is named.
+
+**Less pair current on the drawn fingers at ss_70c.** At boost and the same gate bias (0.786 V) the drawn pair
+took 1090 uA against 1178 uA on the schematic, and the ratio over 0.80 mS fell from 2.71 to 2.60 with the
+extracted wiring capacitance taken out of the netlist (2.51 with it). The two agree at tt. A scratch deck
+found that the kit's corner models treat the 12-finger instance (w=24 nf=12) and twelve single 2 um fingers
+differently: 585 against 547 uA at ss_70c, 1394 against 1459 uA at ff_0c and equal at tt, at 0.786 V on the
+gate and 0.65 V on the drain. The drawn pair is twelve single fingers like the sense fingers, so the extracted
+netlist holds the 12 : 1 ratio that the schematic only approximates at the process corners. Fix: none in the
+layout, because the margin remains (2.51 at ss_70c on the extracted pair). The schematic's figures at ss are
+optimistic by this amount.
+
+**Poly contacts too near p+ diffusion.** The pfet gate heads and the gate bar of XMPD and XMPO first sat 0.11
+um from their diffusion, as on the nfets, which put the poly contact 0.19 um from p+ diffusion (Magic licon.9
+with psdm.5a asks 0.235 um). Fix: a 0.16 um gap on the pfets.
+
+**Implant gap between the reference resistor and its ring.** The psdm of the reference diode's resistor ended
+0.23 um short of the ring's psdm (psdm.1 asks 0.38 um). Fix: the ring's side moved in so that the two implants
+overlap.
+
+## Bank layout
+
+The runs named here are the bank bench through `signoff run signoff/tk_bank.toml`, the trim and null
+benches through `signoff sim` (first on a copy of the models configuration that takes the drawn tk_bank and
+tk_pair, later on the models configuration itself, which takes the drawn pair, bank and header), Magic's
+extraction through `signoff extract signoff/tk_bank.toml`, and a scratch deck that reads the bank's
+differential admittance at 2.45 GHz for every code on the extracted bank.
+
+**Switches too far from a substrate tap.** The first draw tied the substrate only beside the drivers, and
+Magic found 90 switch diffusions more than 15 um from a p tap (LU.2). Fix: a p-tap strip runs beside the
+switch column on each side and joins the fixed MIMs' bottom plates on vss.
+
+**Bank loss at ss_70c, code 15, on the extracted bank.** 0.111 mS against 0.0997 mS on the schematic with the
+same devices. Magic adds 1.4 fF from each unit's top plate to its bottom plate beside the MIM device (1.85 fF
+on the shared tank sheet), about 6 % more switched capacitance, and the loss rises with its square. Fix: five
+2.9 um fingers a unit (14.5 um) in place of 12.5 um, which gives 0.095 mS.
+
+**Steps that depended on the neighbouring bit.** With the switch-node lines 0.8 um apart, neighbouring lines
+coupled 3.7 to 8.3 fF over their 50 to 90 um run. Bit 0 then added 15.3 fF with bit 1 off and 13.4 fF with it
+on (ss_70c), so the steps alternated between 1.14 % and 1.53 %. Fix: lines 1.2 um apart, ordered bit 0, 2, 3
+and 1 outward from the axis, the most even of seven orders tried. The largest step is now 1.485 % (ss_0c).
+
+**Shorted u nodes in a trial layout.** One driver placement put bit 3's u line 5 nm from bit 1's resistor
+stub, the two u nodes merged, and the admittance sweep showed an even 1.49 % largest step that the circuit did
+not have. Fix: each driver's u line runs on its own resistor stub or clear of every other stub, and LVS runs
+on every variant before its figures are read.
+
+**Tank centre moved by the drawn wiring and the whole LO's load.** With the schematic's 19.33 um fixed MIM,
+the extracted bank carries 49 fF a side of wiring to vss, and the trim bench now loads the tank with the
+detector as the top level does. f(0) fell to 2.429 GHz at ss_70c, 0.85 % from 2.45 GHz. The drawn pair and the
+detector's replica coupling then added about 20 fF of differential load. Fix: the fixed MIM is 17.87 um,
+which puts the geometric centre of f(0) at ss and f(15) at ff on 2.45 GHz.
+
+**Bank that started the tank without its seed.** With the extracted pair and bank, the null bench at tt
+(code 0) started the tank without its 0.1 mV seed only 1 ns after the seeded run (free_pct 10.2 %, limit
+1 %). Each unit's switch is symmetric under a half turn with a and b exchanged, but its one gate bar lay under
+the b strap, the code lines ran off the axis (x = -1.2 to 1.2 um), and each switch-node line began at its
+bit's first row. The extraction then gave a3 1.49 fF to code3 against 3.53 fF for b3, and code3 0.91 fF to
+tank_n against 0.02 fF to tank_p; with a switch off, such a difference on a switch node reaches the tank
+through the unit MIMs. A scratch run with every bank and pair capacitor replaced by the mean of itself and its
+mirror gave free_pct 1e-6. Fix: a gate bar under each strap, tapped on the side its strap leaves free; each
+code line a mirrored pair over the switches, run 6 um past the top row and joined in met4 below the
+resistors; and the array 6 um higher, which puts the resistors 8.8 um below the bottom row, past Magic's 8 um
+coupling halo (a 5 um shift left 0.012 fF between a3 and b3 to vss). The slices and all they couple to then
+map onto themselves under a half turn, and the rest of the bank under the mirror: every extracted capacitor
+on tank_p or an a_k equals its mirror within 0.0031 fF, and a_k and b_k carry equal junctions. The bank
+bench gives 0.8 fF more differential capacitance at code 0 (ss_70c) and 0.3 fF less at code 15 (ff_0c) with
+the fixed MIM at 17.84 um in place of 17.87 um.
+
+**Bit 0 weakened by switch-node lines drawn to the top.** A first symmetric draw ran every switch-node line
+on to the top row as well. Bit 0's line then ran beside bit 2's over its whole length (5.1 fF between them in
+place of 2.6 fF), and bit 0's step was 14.1 fF with bit 2 off and 11.8 fF with it on, against 14.5 and
+13.2 fF before (admittance sweep, ss_70c); the trim bench gave a largest step of 1.55 % (ss_70c, code 3 to
+4). Fix: each line starts at its bit's first row again, which the symmetry allows to within 0.0031 fF.
+
+**Bank coverage budget, extracted.** Still open. The trim bench on the drawn bank and pair gives f(0) =
+2.508 GHz at ss_70c (budget 2.52) and f(15) = 2.393 GHz at ff_0c (budget 2.38), with a largest step of
+1.485 % (ss_0c). The trim and monotonic rows are met at every corner, with the best code at most 0.40 % from
+2.45 GHz. The corner spread of the tank is still set by the MIM: f(0) moves from 2.508 to 2.790 GHz between
+ss_70c and ff_0c. The admittance sweep, with the rest of the tank's load taken from these trim runs, shows the
+trade that remains: with the largest step held under 1.5 %, a 3.80 um unit and a 17.76 um fixed MIM meet
+f(0) at every corner (2.522 GHz at ss_70c) and leave f(15) at 2.404 GHz at ff_0c. The drawn bank takes the
+centred choice, both ends about 0.5 % short, which keeps 2.4 % between 2.45 GHz and either end. Closing the
+budget needs capacitance on the tank that does not follow the MIM corners. On the models configuration with
+the drawn pair, bank and header, after the symmetric bank, the trim bench gives f(0) = 2.490 GHz at ss_70c and
+f(15) = 2.383 GHz at ff_0c, a largest step of 1.480 % (ss_0c) and the best code at most 0.51 % from 2.45 GHz
+(tt). Their geometric centre is 2.436 GHz: the tank's load outside the bank has grown since the fixed MIM was
+centred, and about 17.67 um would centre it again.
+
+## Detector after review
+
+The runs named here are the order, rewake, stress, step and trip benches through `signoff sim` on the schematic,
+with the pair, bank and header as committed before this work, unless a scratch copy is named.
+
+**Ready raised by vdd coming up after en, with no LO.** With the replica gates on a plain DC bias, vdd ramped
+from 0 to 0.75 V in 1 ns, 30 ns after en, raised ready at 35 ns with 6.5 mV at the mixer gates (order, case 4,
+tt). The drains follow vdd through the coil, C_o and the detector caps pass the step to both detector gates,
+env rises and ref does not. Fix: the replica gate takes a coupling cap from lo_p and one from lo_n, the same
+size as the detector's, so a common-mode step reaches both sides alike and the swing cancels at the replica.
+
+**A replica that charges slower than the detector.** The first common-mode replica kept its four times higher
+current density (the temperature fix above) and got a large MIM on ref so that it drooped as slowly as env. It
+then rose far slower than env on the same step: the gates jumped 0.41 to 0.44 V, env rose 0.26 V and ref
+0.17 V, and ready rose with 393 mV (order, case 4, tt). A peak-held node must match its twin both in rise and
+in droop, and two followers at different current density can't. Fix: the replica is a copy of the detector,
+the same two followers and the same sink current, and the temperature compensation by density is given up.
+
+**Ref held high after wake.** vaux rising drags both follower gates up about 0.25 V through Cgs, and each
+output holds that peak. With one 0.9 uA sink a side ref took about 40 ns to droop back, and ready came 64 ns
+after en at tt (order, case 0). Fix: six sink units a side, the same on both, so the kick drains in a few ns.
+
+**Follower gates 2.04 V above vss at boost amplitude (ff_0c, vthr 1.65 V).** The detector gates sit near vthr
+and carry about 0.7 of the swing, and the lo nodes also carry a large second-harmonic common mode from the
+mixer gates' nonlinear capacitance (the replica gate rode 0.25 V above its bias). Fix: the followers sit in an
+isolated p-well with the bulk on the source, so the oxide sees the gate against its own channel. The gates
+still reach about 2 V against vss, which the stress bench prints.
+
+**Comparator squeezed at ss_0c.** With the body effect gone, env and ref sat about 0.2 V higher, the input
+pair's drains had too little room under the mirror at ss_0c, and the trip rose to 504 mV at vthr 1.6 V and past
+the bench's ramp at 1.65 V. Fix: the replica and detector taps moved down the string from vthr (three units in
+the end, see below).
+
+**Trip sigma of 17 mV.** Still open. With two replica followers in place of four and a coupling gain near
+0.7, 15 samples at ss_0c spread from 386 to 458 mV (sigma 16.8 mV, trip bench). A first try with 6/0.6
+followers loaded the gates so much that nothing tripped below 520 mV. 6/0.3 followers with 4.5 um coupling caps
+gave 8.6 mV over 8 samples at tt in a scratch run, but 10 samples each of the final circuit give 16.7 mV at
+ss_0c (380 to 431 mV) and 17.7 mV at ff_70c (411 to 466 mV). Every sample meets the 360 mV row; the 12 mV target
+is missed.
+
+**Clamped comparator output at 506 mV (ff_70c).** While the sleep clamp holds it, the comparator output sits at
+its tail, about one input-pair Vgs under env and ref, and the wider followers with the taps two units down put it
+at 506 mV at ff_70c. The ready register's clock input switches at 757 mV at ss_0c and 878 mV at ff_70c (a slow
+clock ramp on the cell in a scratch deck), and the row keeps the output under two thirds of the lowest, 500 mV.
+Fix: the taps three units below vthr, which lowers env, ref and the tail by about 90 mV.
+
+**A trip bench ramp that ended below the trip.** The detector's larger load on lo_p and lo_n lowers the amplitude
+at the gates for the same drive, so the ramp topped out near 440 mV and nothing tripped at ss_70c. Fix: larger
+source amplitudes (340 to 535 mV at the gates at 0.35 mV/ns), and the run cut from 1250 to 900 ns.
+
+**Ready early after two short sleeps (ff_70c).** The comparator's sleep clamp engaged as slowly as it released
+(about 20 ns). After a 5 ns sleep its output was still high when en rose again, so the ready register saw no
+edge and ready stayed low for the whole 40 ns burst; the next sleep of 10 ns then let the output rise as vaux
+came back, and ready rose 0.6 ns after en with 3.3 mV at the gates (rewake, with the final detector; ff_0c
+showed the first half only). Fix: a diode-connected nfet from sleep to the clamp's hold node, which engages the
+clamp within a ns when sleep rises and leaves the slow release as it was.
+
+**Bank switches at 1.97 V.** An on switch has vdig (1.95 V at ff) on its gate and its nodes dip about 20 mV
+below vss with the swing, so its gate-source voltage reaches 1.97 V at code 15 (stress, ff_0c and ff_70c).
+Still open; it belongs to the bank.
+
+**Bias loop close to its damping limit at larger C_c (margin run, not a failure of the built design).** The
+step bench at ff_0c, code 0, with tk_pair copied to a scratch folder and C_c scaled in area: at 8 um (built) the
+vdd step rings with a swing ratio of 0.38 and the boost-to-run change settles after one swing; at 8.76 um (1.2x)
+the vdd step gives 0.57 and the boost-to-run change swings about as far back as it went (ratio 0.96); at 9.47 um
+(1.4x) the vdd step gives 0.79 and the boost-to-run change 1.0 on one pair of swings, and both still decay.
+Code 15 gives 0, 0.27 and 0.44. The loop does not squeg at 1.4x, but its margin to a swing ratio of 0.5 is under
+1.2x in C_c area. Not changed here: a smaller C_c or a slower bias pole belongs to the pair.
