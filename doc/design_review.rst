@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reading and hand calculation, against the requirements alone. Each
 finding below has a failing case that the reviewers could show, the fix that went into the plan, and the
 bench row or test that covers it. A second reading of the plan and the specification added S1. The change of
-the gate bias to a current-held replica, made during design, was reviewed the same way (A1). The status of
-each finding on the current netlists is kept in doc/review.md.
+the gate bias to a current-held replica, made during design, was reviewed the same way (A1). A review of the
+built circuit, after its first landing on the schematic at five corners, added F1 to F6. The status of each
+finding on the current netlists is kept in doc/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +92,9 @@ each finding on the current netlists is kept in doc/review.md.
      - None to the pair yet. The step bench shows the loop damped at every corner, the worst decay ratio
        0.45 (ss_0c, code 0, boost to run). At ff_0c, code 0, C_c scaled to 1.2x in area gives 0.57 on the
        vdd step and 1.4x gives 0.79, decaying but not squegging, so the margin to a ratio of 0.5 is under
-       1.2x.
-     - step at every corner, codes 0 and 15 (bias_step_decay), 20 samples at ss_0c, code 0
+       1.2x. On the extracted core the built design reaches 0.89 at ff_0c, code 0; the remedy (a smaller
+       C_c or a slower bias pole) is not built yet.
+     - step at every corner, codes 0 and 15 (bias_step_decay), 20 samples at ss_0c and ff_70c, code 0
        (bias_step_decay_mismatch); margin runs recorded in doc/failures.md
    * - F2
      - vdd ramped from 0 to 0.75 V in 2 ns, 30 ns after en, raised ready at 34.8 ns with 0.7 mV at the
@@ -124,3 +126,21 @@ each finding on the current netlists is kept in doc/review.md.
        units below vthr. The bank's on switches reach 1.97 V (vdig on the gate, the switch nodes dipping
        below vss) and are still open.
      - stress at ff_0c and ff_70c, codes 0 and 15 (device_voltage)
+   * - F5
+     - The trim bench left out the detector's coupling on the mixer side of C_o, about -0.25 % in frequency
+       by hand estimate, more with the common-mode-matched detector of F2.
+     - medium
+     - The trim bench instantiates the whole tahr_kindle with en held high, so the tank carries exactly the
+       top level's load; the bank's fixed MIM was re-centred on that tank.
+     - trim at every corner on the extracted core (trim, monotonic); bank_monotonic_mismatch over 20
+       samples in the bank's own configuration
+   * - F6
+     - A clean-clone CI of the first landing took 1404 s before any layout or extraction, and the wake
+       deck saved every node. On the extracted core a wake run costs four times the schematic's, because
+       every drawn finger is a device.
+     - medium
+     - Every deck saves only the nodes it reads; the wake bench runs one burst and a sleep (301 ns in place
+       of 551 ns), its start-up probe has quiet supplies of its own so its devices are bypassed, and the
+       trip bench ends at 900 ns. The new mismatch rows still cost most of CI's time.
+     - .ci/run prints its time; the figure is in the README
+

@@ -29,7 +29,7 @@ def main(argv):
     axes[0].plot(nanoseconds, columns["tank"], linewidth=0.3, label="tank_p - tank_n")
     axes[0].plot(nanoseconds, columns["lo"], linewidth=0.3, label="lo_p - lo_n")
     axes[0].set_ylabel("V")
-    axes[0].set_title("two bursts", fontsize=9)
+    axes[0].set_title("one burst and a sleep", fontsize=9)
     axes[0].legend(loc="upper right", fontsize=8)
 
     # zoom on the first wake

@@ -93,6 +93,23 @@ made with `let`.
 before `op` was gone after it. Fix: the probe bisection keeps its state in `set` variables and loops with
 `repeat`.
 
+**Extracted core four times slower to simulate.** Magic extracts every finger as a device of its own, so the
+pair and bank went from about 50 to about 190 devices, and so did the wake deck's start-up probe, a second copy
+of both. The wake bench at tt took 8.5 minutes in place of 2 (one thread). The probe shared vdd, vdig and the
+code pins with the oscillating core, so its nodes moved and the simulator evaluated its devices at every step.
+Fix: the probe has supplies, code pins and a mixer bias of its own, which let its devices be bypassed once the
+search is done (a 60 ns scratch run: 63 s shared, 37 s isolated, 26 s with no probe), and the wake bench runs
+one burst and a 100 ns sleep (301 ns) in place of two bursts (551 ns). The re-wake after a sleep moved to the
+rewake bench.
+
+**Sleep power read during the comparator clamp's recharge.** The wake bench's sleep-power figure, 50 to 100 ns
+after en falls, reads 360 nW at tt and 170 to 580 nW over the corners, where a scratch run at tt with en held
+low from the start (schematic core, before the clamp's diode) read 1.5 nW. The clamp's hold node is still
+charging from vdig through its 190 kOhm: the fast-engage diode takes it to about 1 V at once and the RC does
+the rest with a time constant of about 20 ns (a scratch run at tt saving the hold node and the supply
+currents). The figure is kept as printed, the sleep power a short sleep really costs; a long sleep settles to
+nanowatts.
+
 ## Pair layout
 
 The runs named here are the pair_gneg bench through `signoff sim signoff/tk_pair.toml`, on the extracted
@@ -115,6 +132,16 @@ with psdm.5a asks 0.235 um). Fix: a 0.16 um gap on the pfets.
 **Implant gap between the reference resistor and its ring.** The psdm of the reference diode's resistor ended
 0.23 um short of the ring's psdm (psdm.1 asks 0.38 um). Fix: the ring's side moved in so that the two implants
 overlap.
+
+**Pair row that was not mirror-symmetric.** The first row order (dummy, A B A B A B, sense, B A B A B A,
+dummy) put XM1 at both row ends beside the dummies and XM2 next to the sense fingers, and the bias line left
+the sense drain towards one side only. The extraction then gave gate_p 5.587 fF to vss against 5.461 fF for
+gate_n, and the bias line coupled 0.005 fF more to gate_n. With the extracted core the null bench at tt started
+the tank without its seed 1 ns after the seeded run (free_pct 10.2 %, limit 1 %). Fix: the row order dummy,
+A B B A A B, sense, A B B A A B, dummy, which a half turn about the sense fingers maps onto itself with XM1
+and XM2 exchanged, and a bias line across the whole row. Every capacitor on a p-side net now equals its mirror
+within 0.002 fF. The two pair devices' centroids lie 0.16 um either side of the sense fingers, the nearest to a
+common centroid that 2-finger units and this symmetry allow; gradients of even order still cancel.
 
 ## Bank layout
 
@@ -253,3 +280,8 @@ the vdd step gives 0.57 and the boost-to-run change swings about as far back as 
 (1.4x) the vdd step gives 0.79 and the boost-to-run change 1.0 on one pair of swings, and both still decay.
 Code 15 gives 0, 0.27 and 0.44. The loop does not squeg at 1.4x, but its margin to a swing ratio of 0.5 is under
 1.2x in C_c area. Not changed here: a smaller C_c or a slower bias pole belongs to the pair.
+
+**Ready with no bias reference at ff_70c.** With ibias at 0 the noref bench raised ready about 72 ns after en
+at ff_70c (extracted core, final detector and comparator), and not at the other corners. With no tail current
+the comparator output is held only by leakage once the sleep clamp releases, and at ff_70c the mirror's leakage
+wins. Still open; the row noref_ready_low stands in signoff/pending.

@@ -1,20 +1,26 @@
 # Review findings and what closes them
 
 The design review of the plan found the faults R1 to R9 before design. A second reading of the plan and the
-specification added the case S1 below. The findings, their failing cases and fixes are recorded in the
+specification added the case S1 below, and a review of the built circuit added F1 to F6. The findings, their failing cases and fixes are recorded in the
 design review record (doc/design_review.rst). This table names, for each, the bench row or test that shows it
 closed, or says why it is still open. Rows are the sign-off configuration's (`signoff/tahr_kindle.toml`);
 benches are in `benches/`.
 
 | finding | closed by | status |
 |---|---|---|
-| R1 header and PMOS from 0.65 V | The header gates vdig into vaux. The wake bench raises ready at every corner (row ready_time, ss_0c and ss_70c included) and prints vaux_drop_mv, the header drop at run bias. | closed on the schematic |
-| R2 DC seed seeds nothing | The wake seed is a source in series with the tank_n coil half that is 0 V in the operating point and steps to 0.1 mV when the gates reach the start-up bias, which the deck finds by bisecting a probe copy's bias with .op and .ac. The null bench runs the same start with the seed at 0 (row null_seed). | partly open: the comparison of the seeded growth with tau from gneg comes with the model |
-| R3 bank coverage forces large steps | The trim bench prints the frequency of every code and the largest step at every corner (rows trim and monotonic). | open: the bank budget f(0) >= 2.52 GHz and f(15) <= 2.38 GHz is missed by about 0.3 % (signoff/pending, bank_coverage) |
-| R4 sizing leaves out the coupling divider | gneg prints alpha and the ratio at boost and run (row gneg_margin); `tests/test_gmid.py` compares the tables' alpha with an .ac run. | closed on the schematic |
-| R5 ready rows cannot see the trip point | The trip bench ramps the amplitude at lo_p/lo_n slower than the chain and reads it where ready rises (rows trip at every corner, trip_mismatch over 20 samples). | closed on the schematic |
-| R6 re-wake from a stale envelope | In sleep env is tied to ref and the comparator output is clamped low. The wake bench runs two bursts 100 ns apart at every corner and over 20 mismatch samples (rows ready_not_early, ready_not_early_mismatch). | partly open: the case with vdd rising after en is not run yet |
-| R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the schematic; the model's ramp comes with the model |
-| R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the schematic |
-| R9 CI time | One transient a corner for trim, two short bursts for wake, 5 ps only in trim. `.ci/run` prints its own time. | closed |
+| R1 header and PMOS from 0.65 V | The header gates vdig into vaux. The wake bench raises ready at every corner (row ready_time, ss_0c and ss_70c included) and prints vaux_drop_mv, the header drop at run bias. | closed on the extracted core |
+| R2 DC seed seeds nothing | The wake seed is a source in series with the tank_n coil half that is 0 V in the operating point and steps to 0.1 mV when the gates reach the start-up bias, which the deck finds by bisecting a probe copy's bias with .op and .ac. The null bench runs the same start with the seed at 0 (row null_seed); on the extracted core it holds only because the drawn pair and bank extract mirror-symmetric. | partly open: the comparison of the seeded growth with tau from gneg comes with the model |
+| R3 bank coverage forces large steps | The trim bench prints the frequency of every code and the largest step at every corner (rows trim and monotonic), on the extracted core. | open: the bank budget f(0) >= 2.52 GHz and f(15) <= 2.38 GHz is missed by about 0.5 % (signoff/pending, bank_coverage); the trim and monotonic rows are met |
+| R4 sizing leaves out the coupling divider | gneg prints alpha and the ratio at boost and run (row gneg_margin); `tests/test_gmid.py` compares the tables' alpha with an .ac run. | closed on the extracted core |
+| R5 ready rows cannot see the trip point | The trip bench ramps the amplitude at lo_p/lo_n slower than the chain and reads it where ready rises (rows trip at every corner, trip_mismatch over 20 samples at tt, trip_mismatch_corners over 20 samples at ss_0c and ff_70c). | closed; the detector chain is not drawn |
+| R6 re-wake from a stale envelope | In sleep env is tied to ref and the comparator output is clamped low, and the clamp engages at once. The rewake bench re-wakes after sleeps of 5, 10, 20 and 50 ns at every corner; the order bench runs vdd rising after en. | closed on the extracted core |
+| R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the extracted core; the model's ramp comes with the model |
+| R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the extracted core |
+| R9 CI time | One transient a corner for trim, one short burst for wake, 5 ps only in trim. `.ci/run` prints its own time. | see F6 |
 | S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
+| F1 bias loop's stability asserted, not shown | The step bench prints the envelope's decay ratio after the boost-to-run change, ibias +10 % for 30 ns and a 50 mV vdd step, at every corner for codes 0 and 15 (bias_step_decay) and over 20 samples at ss_0c and ff_70c (bias_step_decay_mismatch). Margin runs with C_c at 1.2x and 1.4x are in doc/failures.md. | open: on the schematic no squegging at 1.4x and the worst decay ratio 0.45; on the extracted core the ratio reaches 0.89 at ff_0c, code 0, against 0.5 (signoff/pending) |
+| F2 detector reads common mode | The replica takes one coupling cap from each of lo_p and lo_n. The order bench runs vdd ramps of 1, 5 and 20 ns with en and 30 ns after it, and the mixer bias 30 ns late, at every corner (order_not_early, order_ready_time) and 20 samples at ss_0c and ff_70c (order_not_early_mismatch). | closed on the extracted core |
+| F3 sleep clamp as slow to engage as to release | A diode from sleep engages the clamp at once. The rewake bench runs sleeps of 5 to 50 ns at every corner (rewake_5ns to rewake_50ns); the trip bench's re-wake ready level and idle comparator peak are max rows (trip_ready_low, trip_idle_cmp). | closed on the extracted core |
+| F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). | open: the bank's on switches reach 1.97 V at code 15 (signoff/pending) |
+| F5 trim bench's load | The trim bench instantiates the whole top level. | closed on the extracted core |
+| F6 CI time | Decks save only what they read; one-burst wake; isolated start-up probe; shorter trip bench. | open: a clean-clone run took about 72 minutes on 8 cores (signoff/pending, ci_time) |
