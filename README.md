@@ -105,9 +105,10 @@ step is 1.40 % at tt and 1.48 % at ss.
 
 ![Start-up and ready at tt](doc/wake_tt.png)
 
-The runs at the crossings of the specification's ranges that the locked corners leave out (slow and cold at
-0.85 V, fast and hot at 0.65 V, the skewed processes, each end of vdig against each end of vdd) and with the
-bias reference at 8 and 12 uA are in doc/crossings.md.
+The gneg and wake benches at the crossings of the specification's ranges that the locked corners leave out
+(slow and cold at 0.85 V, fast and hot at 0.65 V, the skewed processes, each end of vdig against each end of
+vdd) are in doc/crossings.md, every row met (code 15, commit 8e2cc06). The trip and trim benches there, and
+the wake bench with the bias reference at 8 and 12 uA, were not recorded on the final netlists.
 
 ## Ports
 
