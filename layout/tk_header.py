@@ -63,6 +63,7 @@ def header(cell):
     box(cell, MCON, -1.0, -0.525, 0.17, 0.17)
     rect(cell, NWELL, -1.6, -0.6, right + 0.5, WIDTH + 0.5)
 
+
 def main():
     cell = gdstk.Cell("tk_header")
     header(cell)

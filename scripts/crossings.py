@@ -7,7 +7,7 @@ import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from datasheet import limit_text, load_rows, load_values  # noqa: E402
+from datasheet import limit_text, load_rows, load_values, met  # noqa: E402
 
 CONFIG = "crossings/tahr_kindle.toml"
 LIMITS = "signoff/tahr_kindle.limits.toml"
@@ -42,10 +42,6 @@ def commit():
     if head.returncode != 0:
         return "an unknown commit"
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
-def met(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def write_doc(corners, rows, values, made_at, failed=()):
@@ -92,8 +88,9 @@ def write_doc(corners, rows, values, made_at, failed=()):
 
 
 def main():
-    crossing = [corner["name"] for corner in corners_of(CONFIG)]
-    corners = corners_of(CONFIG) + corners_of(LIMITS)
+    added = corners_of(CONFIG)
+    crossing = [corner["name"] for corner in added]
+    corners = added + corners_of(LIMITS)
     values, failed = {}, []
     for run, (benches, where, extra) in RUNS.items():
         names = ",".join(where or crossing)

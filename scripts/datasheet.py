@@ -52,6 +52,11 @@ def worst_of(row, records):
     return max(records, key=lambda record: record["value"])
 
 
+def met(row, value):
+    """Whether a value lies within the row's bounds."""
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -71,9 +76,7 @@ def table(rows, values):
                          f"{row.get('unit', '')} | | | not measured |")
             continue
         worst = worst_of(row, records)
-        met = all((("min" not in row or r["value"] >= row["min"]) and
-                   ("max" not in row or r["value"] <= row["max"])) for r in records)
-        status = "met" if met else "missed"
+        status = "met" if all(met(row, r["value"]) for r in records) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         netlists = sorted({r["netlist"] for r in records})
