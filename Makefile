@@ -4,22 +4,32 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 0
 
-.PHONY: all run test pytest layout pictures signoff pending crossings clean
+.PHONY: all run test pytest layout extracted pictures signoff pending crossings clean
 
 all: test
 
 # run the wake bench at one corner and plot start-up and ready
-run:
+run: extracted
 	signoff sim signoff/tahr_kindle.toml wake --corner $(CORNER) --at code=$(CODE) --out build/run
 	python3 scripts/plot_wake.py build/run doc/wake_$(CORNER).png
 
-test: pytest layout signoff pending
+test: pytest extracted signoff pending
 
 # draw the core blocks into build/gds/CELL.gds
 layout:
 	@for script in $(wildcard layout/tk_*.py); do \
 		echo "== $$script"; \
 		python3 $$script || exit 1; \
+	done
+
+# the drawn core's netlists that the models configuration simulates: Magic's extraction with the
+# parallel fingers of each device merged into one nf device
+DRAWN := tk_pair tk_bank tk_header
+extracted: layout
+	@mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # layout pictures for the documentation
@@ -32,14 +42,16 @@ pictures:
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration runs; make fails after the last if any failed
 signoff:
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.md
-crossings: layout
+crossings: extracted
 	python3 scripts/crossings.py
 
 pending:

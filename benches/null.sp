@@ -8,7 +8,7 @@ set wr_vecnames
 
 * seeded
 save v(tank_p) v(tank_n) v(en) v(vdig)
-tran 10p 60n 0 10p
+tran 20p 60n 0 20p
 let tank = v(tank_p)-v(tank_n)
 wrdata null_seeded.dat tank v(en) v(vdig)
 
@@ -16,7 +16,7 @@ wrdata null_seeded.dat tank v(en) v(vdig)
 alterparam seed_mv = 0
 reset
 save v(tank_p) v(tank_n) v(en) v(vdig)
-tran 10p 60n 0 10p
+tran 20p 60n 0 20p
 let tank = v(tank_p)-v(tank_n)
 wrdata null_free.dat tank v(en) v(vdig)
 .endc

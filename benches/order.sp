@@ -38,7 +38,7 @@ Vmix mix_s 0 PWL(0 {0.45*(1-mix_late)} {t_en+30n} {0.45*(1-mix_late)} {t_en+31n}
 
 .control
 save v(lo_p) v(lo_n) v(ready)
-tran 10p $&t_stop 0 10p
+tran 20p $&t_stop 0 20p
 
 * ready after vdd is up, and the amplitude over the cycle before it
 let lo = v(lo_p) - v(lo_n)

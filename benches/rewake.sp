@@ -27,7 +27,7 @@ Vmix mix_s 0 0.45
 
 .control
 save v(lo_p) v(lo_n) v(ready)
-tran 10p 286n 0 10p
+tran 20p 286n 0 20p
 let lo = v(lo_p) - v(lo_n)
 
 * first rise of ready in each re-wake, and the amplitude over the cycle before it

@@ -20,7 +20,7 @@ Vmix mix_s 0 0.45
 
 .control
 save tank_p tank_n ready vdig
-tran 10p 160n 0 10p
+tran 20p 160n 0 20p
 let tank = v(tank_p) - v(tank_n)
 set wr_singlescale
 set wr_vecnames

@@ -49,7 +49,7 @@ CLD ready 0 10f
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(ready) v(vaux) v(en) v(env) v(ref) v(cmp) i(VVDIG)
-tran 10p 900n 0 10p
+tran 20p 900n 0 20p
 
 * first rise of ready, and the amplitude over the cycle before it
 let lo_diff = v(lo_p) - v(lo_n)

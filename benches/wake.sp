@@ -7,7 +7,7 @@
 save v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ready) v(en) v(vdig) v(xdut.vaux)
 save v(vdd_s) v(vdig_s) v(ibias) v(vthr_s) i(vvdd) i(vvdig) i(vibm) i(vthr)
 save v(xdut.xpair.gate_p) v(xdut.xpair.gate_n)
-tran 10p 301n 0 10p
+tran 20p 301n 0 20p
 
 * waveforms for the figures
 let ptot = -v(vdd_s)*i(vvdd) - v(vdig_s)*i(vvdig) + v(ibias)*i(vibm) - v(vthr_s)*i(vthr)

@@ -7,10 +7,11 @@ XM1 tank_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 
 XM2 tank_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * gate coupling, bottom plate (c1) on the drain
-* 8 x 8: 133 fF, 4.5 x C_gg, alpha 0.75 (ff) to 0.80 (ss)
-* Keep C_c small: at 10.5 x 10.5 (alpha 0.84 at ff_0c) the regulated bias squegs.
-XCC1 gate_p tank_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCC2 gate_n tank_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 7 x 7: 102 fF, alpha 0.66 (ff) to 0.72 (ss) on the extracted core, gneg ratio 2.65 at worst (ss_70c)
+* Keep C_c small: it slows the gate bias against the envelope. At 8 x 8 the extracted core's bias
+* loop rang after the boost-to-run step (decay ratio 0.80 at ff_0c, code 0); at 10.5 x 10.5 it squegged.
+XCC1 gate_p tank_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCC2 gate_n tank_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * gate bias resistors
 * 10 kOhm: 0.03 mS differential loss, 1.7 ns gate time constant

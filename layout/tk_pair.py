@@ -15,7 +15,7 @@ from sky130 import (CAPM, DIFF, LI, LICON, LVTN, M1, M2, M3, M4, MCON, NPC, NSDM
 PAIR_UNITS = 6             # two-finger units a side of the pair, 12 fingers
 FINGER_W = 2.0             # pair and sense finger width
 PAIR_L = 0.15
-CC_SIDE = 8.0              # gate coupling MIM, square
+CC_SIDE = 7.0              # gate coupling MIM, square
 CO_SIDE = 10.0             # LO output MIM, square
 RB_L = 9.0                 # gate bias resistor body
 RNB_L = 2.0                # reference diode resistor body
