@@ -89,11 +89,13 @@ finding on the current netlists is kept in doc/review.md.
        change and no samples, so a loop near squegging passed it. The onset (C_c of 10.5 um against 8 um)
        was a hand estimate.
      - high
-     - None to the pair yet. The step bench shows the loop damped at every corner, the worst decay ratio
-       0.45 (ss_0c, code 0, boost to run). At ff_0c, code 0, C_c scaled to 1.2x in area gives 0.57 on the
-       vdd step and 1.4x gives 0.79, decaying but not squegging, so the margin to a ratio of 0.5 is under
-       1.2x. On the extracted core the built design reaches 0.89 at ff_0c, code 0; the remedy (a smaller
-       C_c or a slower bias pole) is not built yet.
+     - C_c from 8 x 8 to 7 x 7 um. On the schematic the step bench showed the loop damped at every corner
+       (worst decay ratio 0.45, ss_0c, code 0), with C_c at 1.2x in area giving 0.57 and 1.4x 0.79 at
+       ff_0c, so its margin was under 1.2x; on the extracted core at 8 x 8 the ratio reached 0.89 at ff_0c,
+       code 0. Scratch runs of the extracted step bench at ff_0c, code 0 settled the remedy: a capacitor on
+       the bias node (0.3 to 3 pF) made the loop squeg, half R_b gave 0.33, C_c at 7 x 7 gave 0.21 and
+       6 x 6 gave 0. With 7 x 7 drawn, the worst ratio is 0.20 over the five corners and 0.25 over 20
+       samples at ss_0c (runs named in doc/review.md), and the gneg ratio stays at least 2.65.
      - step at every corner, codes 0 and 15 (bias_step_decay), 20 samples at ss_0c and ff_70c, code 0
        (bias_step_decay_mismatch); margin runs recorded in doc/failures.md
    * - F2
