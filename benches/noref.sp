@@ -5,7 +5,7 @@
 .control
 * the ready chain settles within 30 ns of enable
 save v(tank_p) v(tank_n) v(ready) v(en) v(vdig)
-tran 20p 100n 0 20p
+tran 10p 100n 0 10p
 let tank = v(tank_p)-v(tank_n)
 set wr_singlescale
 set wr_vecnames

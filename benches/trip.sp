@@ -21,6 +21,8 @@ RTHR vthr_src vthr 10k
 * lo drive: each side through 200 fF like the pair's output cap
 * source amplitude per side: none to 100 ns, 230 mV at 150 ns (about 340 mV at the gates),
 * then 0.24 mV/ns (0.35 mV/ns at the gates) to 360 mV (about 535 mV) at 700 ns, then off
+* The chain lags the ramp a little: at ss_0c the ramp at twice this rate read 7 mV higher and at four
+* times 16 mV higher (scratch runs of this deck), so the printed trip stands about 7 mV above a static one.
 BAMP amp 0 V = time < 100n ? 0 : time < 150n ? 0.23*(time-100n)/50n : time < 700n ? 0.23+0.13*(time-150n)/550n : 0
 BSP drive_p 0 V = 0.45 + v(amp)*sin(2*pi*2.45e9*time)
 BSN drive_n 0 V = 0.45 - v(amp)*sin(2*pi*2.45e9*time)

@@ -18,7 +18,12 @@ with the coupling divider taken into account.
 The ready flag is qualified by amplitude. A peak detector on the mixer gates is compared with a replica that
 takes one coupling capacitor from each of lo_p and lo_n, so a common-mode step (vdd or the mixer bias coming
 up late) moves both alike and only the differential swing can raise ready. The pair with its replica, the
-bank and the header are drawn (`layout/`), and every bench simulates their extracted netlists.
+bank and the header are drawn (`layout/`), and every bench simulates their extracted netlists: Magic's
+extraction (`signoff extract`) with the parallel fingers of each transistor written as one device of that many
+fingers (`scripts/merge_fingers.py`, `make extracted`). Every wiring capacitor of the extraction is kept;
+`signoff run` checks that this netlist matches the schematic and holds Magic's capacitance. The wake run at
+tt, code 0, of the clean-clone CI run of 8e2cc06 (10 ps steps), repeated on copies of its run folder, gave
+the same figures within 0.5 % either way and took 94 s merged against 208 s finger by finger.
 
 ## Block diagram
 
@@ -149,8 +154,9 @@ packages are listed in `requirements.txt`.
 
 | command | does |
 |---|---|
-| `make test` | pytest, the layouts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, the layouts and their merged netlists, then `signoff run` on each configuration in `signoff/` (all of them, failing at the end if one failed), then prints `signoff/pending` |
 | `make layout` | draws tk_pair, tk_bank and tk_header into build/gds/ |
+| `make extracted` | draws the layouts, extracts them and writes the merged netlists to build/merged/ |
 | `make pictures` | draws the layout pictures in doc/ |
 | `make run` | runs the wake bench at tt (CORNER and CODE can be set) and plots start-up and ready to doc/wake_tt.png |
 | `make crossings` | runs the benches at the crossings outside the locked corners and writes doc/crossings.md |

@@ -281,7 +281,18 @@ the vdd step gives 0.57 and the boost-to-run change swings about as far back as 
 Code 15 gives 0, 0.27 and 0.44. The loop does not squeg at 1.4x, but its margin to a swing ratio of 0.5 is under
 1.2x in C_c area. Not changed here: a smaller C_c or a slower bias pole belongs to the pair.
 
-**Ready with no bias reference at ff_70c.** With ibias at 0 the noref bench raised ready about 72 ns after en
-at ff_70c (extracted core, final detector and comparator), and not at the other corners. With no tail current
-the comparator output is held only by leakage once the sleep clamp releases, and at ff_70c the mirror's leakage
-wins. Still open; the row noref_ready_low stands in signoff/pending.
+**Ready with no bias reference at ff_70c.** With ibias at 0 the noref bench raised ready 75.5 ns after en at
+ff_70c (extracted core), and not at the other corners within its 100 ns. The cause was not leakage through the
+mirror: with no bias the detector's sinks are off as well, so env and ref float up (1.02 to 1.32 V and 1.08 to
+1.49 V over the run, 1.41 and 1.62 V after 1 us), the input pair follows them as two source followers into the
+tail cap, and the comparator output, whose low state is the tail, rose with it (0.47 V at 2 ns, 0.88 V at 76 ns,
+where the ready register's clock switches, 1.08 V after 1 us). The mirror carried 0.1 to 0.6 uA of tail charging
+current, not leakage. An lvt nfet 4/0.15 held off from the output to vss left the run as it was (ready at 74 ns
+after en), and no keeper can hold the output under the tail, which it reaches through the input device.
+Fix (tk_comp): the five-transistor stage is unchanged and its output drives a static gate whose low state is
+vss. A copy of the tail source against a 0.42/8 pfet senses the missing bias and cuts the gate's pull-up; the
+inverter on the stage's output switches near the register's old clock threshold, so the trip moved by -3.6 to
++3.9 mV (tt, ss_0c, ff_70c, vthr 1.55 to 1.65 V); the pull-up also waits for the clamp's hold, so the ramp of
+vaux at wake does not lift the output. Noref then holds ready at 0 % at all five corners, and the
+comparator's idle peak in the trip bench fell from 332 to 195 mV (tt), 267 to 211 mV (ss_0c) and 427 to 134 mV
+(ff_70c).
