@@ -54,6 +54,17 @@ signoff:
 crossings: extracted
 	python3 scripts/crossings.py
 
+# the control logic: its Icarus bench, the proof of its hand netlist, its stock OpenROAD flow
+.PHONY: logic equiv flow
+logic:
+	python3 scripts/ctrl_logic.py
+
+equiv:
+	python3 scripts/ctrl_equiv.py
+
+flow:
+	python3 flow/ctrl_flow.py
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
