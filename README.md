@@ -44,7 +44,7 @@ the same figures within 0.5 % either way and took 94 s merged against 208 s fing
 | tk_header | `circuits/tk_header.spice` | pfet_01v8 that gates vdig into vaux | `layout/tk_header.py` |
 | tk_envdet | `circuits/tk_envdet.spice` | envelope of lo_p/lo_n against a common-mode replica offset from vthr | no |
 | tk_comp | `circuits/tk_comp.spice` | five-transistor comparator on vaux | no |
-| tk_ctrl | `circuits/tk_ctrl.spice` | sky130_fd_sc_hd cells on vdig: sleep, bias enable, boost, sticky ready | no |
+| tk_ctrl | `rtl/ctrl.sv`, `circuits/tk_ctrl.spice` | sky130_fd_sc_hd cells on vdig: sleep, bias enable, boost, sticky ready; the hand netlist is proved equal to Yosys's netlist of the RTL (`scripts/ctrl_equiv.py`, a pytest), checked by an Icarus bench (`tb/tb_ctrl.sv`) and taken through the stock OpenROAD flow (`flow/`) | no |
 | tahr_kindle | `circuits/tahr_kindle.spice` | the top level | |
 
 ## Layout
@@ -160,6 +160,9 @@ packages are listed in `requirements.txt`.
 | `make pictures` | draws the layout pictures in doc/ |
 | `make run` | runs the wake bench at tt (CORNER and CODE can be set) and plots start-up and ready to doc/wake_tt.png |
 | `make crossings` | runs the benches at the crossings outside the locked corners and writes doc/crossings.md |
+| `make logic` | the Icarus bench of the control on the RTL and on the hand netlist's cells; prints its failures |
+| `make equiv` | proves the hand netlist of tk_ctrl equal to Yosys's netlist of rtl/ctrl.sv |
+| `make flow` | takes tk_ctrl through the stock OpenROAD flow at the slow and fast corners; prints slacks and violations |
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
 
@@ -178,6 +181,7 @@ simulation time, and the mismatch rows take most of it.
 | `gmid/` | gm/ID table sweeps and the pair sizing |
 | `signoff/` | the specification's limits (a copy of the locked file), the project's configurations and the pending list |
 | `crossings/` | the corners of the crossing runs, outside CI |
+| `rtl/`, `tb/`, `flow/` | the control logic, its Icarus bench, its stock-flow configuration and timing script |
 | `tests/` | pytest suites, planted faults in `tests/faults/` |
 | `doc/` | the design review record, the status of each finding, the failure notes, the datasheet and plots |
 
