@@ -19,7 +19,7 @@ Rc3 c3_s code3 1k
 * tank nodes held at vdd, driven differentially
 Vtp tank_p vdd DC 0 AC 0.5
 Vtn tank_n vdd DC 0 AC 0.5 180
-Xbank tank_p tank_n code0 code1 code2 code3 vdd vdig 0 tk_bank
+Xbank tank_p tank_n code0 code1 code2 code3 vdig vdd vdig 0 tk_bank
 
 .csparam vdig_v = {vdig}
 

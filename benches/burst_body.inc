@@ -54,7 +54,7 @@ Vprp pr_p pr_vdd DC 0 AC 0.5
 Vprn pr_n pr_vdd DC 0 AC 0.5 180
 Iprobe 0 pr_ibias 10u
 Xprobe pr_p pr_n pr_lop pr_lon pr_ibias pr_nbias pr_vdig 0 0 pr_vdig 0 tk_pair
-Xprbank pr_p pr_n pr_c0 pr_c1 pr_c2 pr_c3 pr_vdd pr_vdig 0 tk_bank
+Xprbank pr_p pr_n pr_c0 pr_c1 pr_c2 pr_c3 pr_vdig pr_vdd pr_vdig 0 tk_bank
 Xprmixp pr_lop pr_mix 0 mixer_load
 Xprmixn pr_lon pr_mix 0 mixer_load
 

@@ -47,7 +47,7 @@ Vlo_n pair_lo_n lo_n 0
 * bank
 Vbank_p tank_p bank_p 0
 Vbank_n tank_n bank_n 0
-Xbank bank_p bank_n code0 code1 code2 code3 vdd vdig 0 tk_bank
+Xbank bank_p bank_n code0 code1 code2 code3 bias_en vdd vdig 0 tk_bank
 
 * coil loss
 Vcoil_p tank_p coil_p 0

@@ -19,7 +19,8 @@ Vmix mix_s 0 0.45
 .include $ROOT/benches/burst_body.inc
 
 .control
-save tank_p tank_n code0 code1 code2 code3
+save tank_p tank_n
++ xdut.xbank.g0 xdut.xbank.g1 xdut.xbank.g2 xdut.xbank.g3 xdut.xbank.pw xdut.xbank.x
 + xdut.xpair.gate_p xdut.xpair.gate_n xdut.xpair.bias
 + xdut.xbank.a0 xdut.xbank.b0 xdut.xbank.a1 xdut.xbank.b1
 + xdut.xbank.a2 xdut.xbank.b2 xdut.xbank.a3 xdut.xbank.b3
@@ -41,16 +42,20 @@ let bias = v(xdut.xpair.bias)
 let sense_v = max(vecmax(abs(bias)), vecmax(abs(bias - gp)))
 let sense_v = max(sense_v, vecmax(abs(bias - gn)))
 
-* bank switches: either end may act as source
+* bank switches: either end may act as source; each gate is driven inside the bank (g) from the
+* level x, and the switches sit in their own p-well (pw); the code pins reach only inverter inputs
+let pw = v(xdut.xbank.pw)
+let x = v(xdut.xbank.x)
 let bank_v = 0
 foreach bit 0 1 2 3
   let a = v(xdut.xbank.a$bit)
   let b = v(xdut.xbank.b$bit)
-  let g = v(code$bit)
+  let g = v(xdut.xbank.g$bit)
   let bank_v = max(bank_v, vecmax(abs(a - b)))
   let bank_v = max(bank_v, vecmax(abs(g - a)))
   let bank_v = max(bank_v, vecmax(abs(g - b)))
-  let bank_v = max(bank_v, vecmax(abs(g)))
+  let bank_v = max(bank_v, vecmax(abs(g - pw)))
+  let bank_v = max(bank_v, vecmax(abs(g - x)))
 end
 
 * detector and replica followers: drain on vaux, bulk on the source in an isolated p-well

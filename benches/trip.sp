@@ -4,8 +4,8 @@
 VVDIG vdig_src 0 {vdig}
 RVDIG vdig_src vdig 1
 
-* enable: wake at 0, sleep at 700 ns, wake again at 800 ns with no amplitude
-VEN en_src 0 PWL(0 0 100p {vdig} 700n {vdig} 700.1n 0 800n 0 800.1n {vdig})
+* enable: wake at 0, sleep at 600 ns, wake again at 700 ns with no amplitude
+VEN en_src 0 PWL(0 0 100p {vdig} 600n {vdig} 600.1n 0 700n 0 700.1n {vdig})
 REN en_src en 1k
 
 * bias reference, a copy of the pair's replica diode
@@ -19,11 +19,11 @@ VTHR vthr_src 0 {vthr_v}
 RTHR vthr_src vthr 10k
 
 * lo drive: each side through 200 fF like the pair's output cap
-* source amplitude per side: none to 100 ns, 230 mV at 150 ns (about 340 mV at the gates),
-* then 0.24 mV/ns (0.35 mV/ns at the gates) to 360 mV (about 535 mV) at 700 ns, then off
+* source amplitude per side: none to 60 ns, 230 mV at 110 ns (about 340 mV at the gates),
+* then 0.24 mV/ns (0.35 mV/ns at the gates) to 346 mV (about 510 mV) at 600 ns, then off
 * The chain lags the ramp a little: at ss_0c the ramp at twice this rate read 7 mV higher and at four
 * times 16 mV higher (scratch runs of this deck), so the printed trip stands about 7 mV above a static one.
-BAMP amp 0 V = time < 100n ? 0 : time < 150n ? 0.23*(time-100n)/50n : time < 700n ? 0.23+0.13*(time-150n)/550n : 0
+BAMP amp 0 V = time < 60n ? 0 : time < 110n ? 0.23*(time-60n)/50n : time < 600n ? 0.23+0.13*(time-110n)/550n : 0
 BSP drive_p 0 V = 0.45 + v(amp)*sin(2*pi*2.45e9*time)
 BSN drive_n 0 V = 0.45 - v(amp)*sin(2*pi*2.45e9*time)
 CDP drive_p lo_p 200f
@@ -51,7 +51,7 @@ CLD ready 0 10f
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(ready) v(vaux) v(en) v(env) v(ref) v(cmp) i(VVDIG)
-tran 20p 900n 0 20p
+tran 20p 800n 0 20p
 
 * first rise of ready, and the amplitude over the cycle before it
 let lo_diff = v(lo_p) - v(lo_n)
@@ -64,10 +64,10 @@ let ready_ns = 1e9*t_ready
 print trip_mv ready_ns
 
 * ready and the comparator with no amplitude, first wake and re-wake
-meas tran idle_max MAX v(ready) FROM=0 TO=100n
-meas tran rewake_max MAX v(ready) FROM=800n TO=900n
-meas tran idle_cmp MAX v(cmp) FROM=0 TO=100n
-meas tran rewake_cmp MAX v(cmp) FROM=800n TO=900n
+meas tran idle_max MAX v(ready) FROM=0 TO=60n
+meas tran rewake_max MAX v(ready) FROM=700n TO=800n
+meas tran idle_cmp MAX v(cmp) FROM=0 TO=60n
+meas tran rewake_cmp MAX v(cmp) FROM=700n TO=800n
 let idle_ready_mv = 1000*idle_max
 let rewake_ready_mv = 1000*rewake_max
 let idle_cmp_mv = 500*(idle_cmp + rewake_cmp + abs(idle_cmp - rewake_cmp))
@@ -77,8 +77,8 @@ print idle_ready_mv rewake_ready_mv idle_cmp_mv
 let vaux_90 = 0.9*vdig_v
 meas tran t_aux WHEN v(vaux)=$&vaux_90 RISE=1
 meas tran t_en WHEN v(en)=$&half_vdig RISE=1
-meas tran vaux_awake AVG v(vaux) FROM=80n TO=100n
-meas tran idig_awake AVG i(VVDIG) FROM=80n TO=100n
+meas tran vaux_awake AVG v(vaux) FROM=40n TO=60n
+meas tran idig_awake AVG i(VVDIG) FROM=40n TO=60n
 let vaux_rise_ns = 1e9*(t_aux - t_en)
 let header_drop_mv = 1000*(vdig_v - vaux_awake)
 let vdig_awake_ua = -1e6*idig_awake

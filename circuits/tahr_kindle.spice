@@ -5,7 +5,7 @@
 Xpair tank_p tank_n lo_p lo_n ibias nbias bias_en bias_en_b boost_b vdig vss tk_pair
 
 * coarse tune
-Xbank tank_p tank_n code0 code1 code2 code3 vdd vdig vss tk_bank
+Xbank tank_p tank_n code0 code1 code2 code3 bias_en vdd vdig vss tk_bank
 
 * amplitude chain on the gated rail
 Xhdr vaux hdr_b vdig tk_header

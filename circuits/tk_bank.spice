@@ -1,5 +1,5 @@
 * tk_bank coarse-tune capacitor bank
-.subckt tk_bank tank_p tank_n code0 code1 code2 code3 vdd vdig vss
+.subckt tk_bank tank_p tank_n code0 code1 code2 code3 bias_en vdd vdig vss
 
 * fixed tank capacitance, bottom plate (c1) on vss
 * 17.84 um: 637 fF a side, centres the tuning range on 2.45 GHz with the whole LO's load (extracted)
@@ -13,35 +13,85 @@ XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
 * switch drawn as five 2.9 um fingers a unit, a b a b a b, so a and b carry the same junction
 * 14.5 um a unit: 0.095 mS of bank loss at code 15, ss_70c, with the drawn wiring
 * The u node holds an off unit's plates at vdd, so the swing never takes them below vss, and
-* grounds them under an on switch. The resistors keep the drivers off the tank.
+* holds an on unit's plates at x. The resistors keep the drivers off the tank.
 * 38 kOhm for bits 0 and 1: about 0.01 mS a node when off
 * 19 kOhm for bits 2 and 3: their plates settle within a few ns of a code change
 * minimum drivers on u: a few kOhm, small beside the resistors
-* code inverter from minimum devices on vdig: it drives one 0.42 um gate
+*
+* Device voltage of an on switch: the tank's common-mode ripple at twice the LO frequency reaches
+* the switch nodes through the unit MIMs (about +-26 mV at ff_0c, boost), and the channel drags the
+* gate with it. The plates of an on unit therefore sit at x, about 6 % of vdd, and each gate is
+* driven from inside the bank by its own inverter, so the code pin carries no ripple. The switches
+* sit in an isolated p-well (deep n-well) on pw, a level a little above x, so gate to bulk is
+* the gate against about its own channel level, not against vss.
+
+* bias level x, on while bias_en is high
+* 95 kOhm over 5 kOhm plus XEN: x = 6 % of vdd (45 mV at tt, 51 mV at ff_0c), above the ripple,
+* and about 7 uA from vdd while awake; 2.3 % more bank loss at ss_70c (39 mV)
+XR1A vdd r1a vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1B r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1C r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1D r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1E r1d x vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR2 x xs vss sky130_fd_pr__res_high_po w=0.35 l=5.3
+* enable, 2 um: a few hundred ohms, small beside XR2
+XEN xs bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Asleep x rests at vdd, so after a wake an on unit's plates come down to x from above and never
+* dip below vss while x settles. 8 um lvt: x most of the way back to vdd within 10 ns of a sleep
+XPU x bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 4.2 x 19 um MIM, about 170 fF: holds x, and the code pins through the inverters' sources on it,
+* against the bias_en edge at a wake (1.2 mV on a code pin without it, 0.5 mV with it)
+XCX x vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=19
+
+* well bias pw, on while bias_en is high, from a divider of its own: the charge that an on-going
+* bit's plates bring down onto x at a code change lifts x by up to 0.3 V for some 10 ns; with the
+* well on x that moved every off unit's junctions and the trim bench's largest step rose from 1.48
+* to 1.53 % (ss_70c), while with its own divider the well stays put and the step reads 1.47 %.
+* 95 kOhm over 10.6 um: pw = 10 % of vdd (85 mV at ff), about 7 uA from vdd while awake. It sits
+* above x, because the on units' plates, coming down after a wake, hold the well some 40 mV under
+* its level for 20 to 30 ns through their junctions; the junctions then see at most about 60 mV
+* forward, far below conduction.
+* Asleep the well rests at vss, and after a wake it rises while the plates come down, so no
+* junction of the well is forward biased by more than that.
+* enable, 2 um as XEN
+XEW xt2 bias_en vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1WA xt2 r1wa vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1WB r1wa r1wb vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1WC r1wb r1wc vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1WD r1wc r1wd vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1WE r1wd pw vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR2W pw vss vss sky130_fd_pr__res_high_po w=0.35 l=10.6
 
 * bit 0
 XCP0_0 a0 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN0_0 b0 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-XMS0 a0 code0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.15 nf=5 ad=2.5955 as=2.5955 pd=4.69 ps=4.69
+XMS0 a0 g0 b0 pw sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.15 nf=5 ad=2.5955 as=2.5955 pd=4.69 ps=4.69
 XRA0 a0 u0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRB0 b0 u0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XMU0 vdd codeb0 u0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD0 u0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0 u0 code0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* code inverter from minimum devices on vdig: it drives MU and the gate driver; its low level is x
+XIN0 codeb0 code0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP0 codeb0 code0 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gate driver, minimum: charges the largest gate line (bit 3, about 0.3 pF) in a few ns; its low
+* level is x, so the gate's ripple above vdig stays under 1.95 V against either rail of the driver
+XGN0 g0 codeb0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP0 g0 codeb0 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 1
 XCP1_0 a1 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCP1_1 a1 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN1_0 b1 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN1_1 b1 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-XMS1 a1 code1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=29 l=0.15 nf=10 ad=5.191 as=5.191 pd=9.38 ps=9.38
+XMS1 a1 g1 b1 pw sky130_fd_pr__nfet_01v8_lvt w=29 l=0.15 nf=10 ad=5.191 as=5.191 pd=9.38 ps=9.38
 XRA1 a1 u1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRB1 b1 u1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XMU1 vdd codeb1 u1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1 u1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1 u1 code1 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN1 codeb1 code1 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1 codeb1 code1 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGN1 g1 codeb1 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP1 g1 codeb1 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 2
 XCP2_0 a2 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
@@ -52,13 +102,15 @@ XCN2_0 b2 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN2_1 b2 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN2_2 b2 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN2_3 b2 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-XMS2 a2 code2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=58 l=0.15 nf=20 ad=10.382 as=10.382 pd=18.76 ps=18.76
+XMS2 a2 g2 b2 pw sky130_fd_pr__nfet_01v8_lvt w=58 l=0.15 nf=20 ad=10.382 as=10.382 pd=18.76 ps=18.76
 XRA2 a2 u2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRB2 b2 u2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XMU2 vdd codeb2 u2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2 u2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN2 codeb2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 u2 code2 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN2 codeb2 code2 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP2 codeb2 code2 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGN2 g2 codeb2 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2 g2 codeb2 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 3
 XCP3_0 a3 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
@@ -77,12 +129,14 @@ XCN3_4 b3 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN3_5 b3 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN3_6 b3 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 XCN3_7 b3 tank_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-XMS3 a3 code3 b3 vss sky130_fd_pr__nfet_01v8_lvt w=116 l=0.15 nf=40 ad=20.764 as=20.764 pd=37.52 ps=37.52
+XMS3 a3 g3 b3 pw sky130_fd_pr__nfet_01v8_lvt w=116 l=0.15 nf=40 ad=20.764 as=20.764 pd=37.52 ps=37.52
 XRA3 a3 u3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRB3 b3 u3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XMU3 vdd codeb3 u3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3 u3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN3 codeb3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 u3 code3 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN3 codeb3 code3 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP3 codeb3 code3 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGN3 g3 codeb3 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP3 g3 codeb3 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends tk_bank

@@ -12,6 +12,8 @@ from sky130 import (CAPM, DIFF, LI, LICON, LVTN, M1, M2, M3, M4, MCON, NPC, NSDM
                     NWELL, POLY, POLYRES, PSDM, RPM, TAP, VIA1, VIA2, VIA3, box, cut_array,
                     label, rect, write)
 
+DNWELL = (64, 18)               # deep n-well, not in the shared layer table
+
 METALS = [LI, M1, M2, M3, M4]
 CUTS = [MCON, VIA1, VIA2, VIA3]
 CUT_SIZE = [0.17, 0.15, 0.2, 0.2]
@@ -48,14 +50,17 @@ U_Y = {3: -93.0, 2: -94.0, 1: -95.0, 0: -96.0}
 VDIG_Y = -98.0
 VSS_Y = -103.5
 VDD_Y = -104.6
+X_Y = -105.7                    # rail of the bias level x
+G_STACK_Y = -100.45             # where each gate driver's output climbs to its gate line
 
-# Code lines in met3 over the switches, a mirrored pair a bit, at +-CODE_X. Each slice taps
-# the right line from its top gate bar and the left one from its bottom bar at +-TAP_X.
+# Gate lines in met3 over the switches, a mirrored pair a bit, at +-CODE_X, driven from each bit's
+# gate driver below (the code pin itself stays at the driver). Each slice taps the right line from
+# its top gate bar and the left one from its bottom bar at +-TAP_X.
 CODE_X = {0: 0.32, 1: 0.96, 2: 1.6, 3: 2.24}
 CODE_WIDTH = 0.34
 TAP_X = 1.3
 
-# The code lines run on 6 um above the top row's straps, and the array sits 6 um higher than
+# The gate lines run on 6 um above the top row's straps, and the array sits 6 um higher than
 # the drawn bottom parts need, which puts the resistors 8.8 um below the bottom row's straps,
 # past Magic's 8 um coupling halo. Both ends of the switch column then look alike, so the
 # half-turn slices couple alike to a and b. Switch-node lines drawn on to the top too coupled
@@ -63,9 +68,43 @@ TAP_X = 1.3
 END_MARGIN = 6.0
 ARRAY_Y = 6.0
 
-# drivers along the bottom, and the vss straps of the fixed MIMs
-DRIVER_X = {0: -11.0, 1: -5.995, 2: 1.0, 3: 7.0}
+# drivers along the bottom, and the vss straps of the fixed MIMs; bit 2's driver sits 0.1 um right
+# of its first place so that its gate line clears bit 3's pair by the met3 spacing
+DRIVER_X = {0: -11.0, 1: -5.995, 2: 1.1, 3: 7.0}
 STRAP_X = 12.3
+
+# Isolated p-well of the switches: a deep n-well over the switch column with its n-well ring, and a
+# p-tap strip each side of the slices. Ring and taps both go to pw, the well's own net, through
+# bars above and below the column that a half turn maps onto each other. pw leaves downward on
+# met2 on the axis, between the two resistor groups, to its divider; a stub of the same line rises
+# above the top bar.
+PW_TAP = (1.85, 2.25)           # p-tap strip, each side
+RING_IN = 2.7                   # n-well ring, inner edge
+DNW_EDGE = RING_IN + 1.03       # the ring overlaps the deep n-well 1.03 um inside, 0.4 um outside
+RING_OUT = DNW_EDGE + 0.4
+RING_TAP_X = 3.35               # half length of the n-tap under each pw bar
+CENTRE_Y = ARRAY_Y              # the half turn maps y onto 2 * CENTRE_Y - y
+PW_BAR_Y = -39.3                # bottom bar; the top bar is its half turn
+PW_STUB = 10.0
+PW_ROUTE_Y = -107.5             # pw runs in met4 below the rails to its divider
+EN_ROUTE_Y = -108.5             # bias_en runs in met3 below that, from the x divider to the pw one
+
+# dividers for x (left) and pw (right), below the fixed MIMs and more than Magic's 8 um coupling
+# halo below them and beside the bank's resistors, so neither tank side couples to them; each is
+# the other's mirror in its resistors
+GEN_R1_X = [-26.2, -25.0, -23.8, -22.6, -21.4]
+GEN_R2_X = -20.2
+R2_LENGTH = 5.3                 # x's lower resistor, as in the schematic
+GEN_TOP = -76.5
+GEN_X_LINE = -20.8              # met2 from the divider's tap down to the x rail
+XEN_X, XEN_Y = -19.2, -88.5
+XPU_X, XPU_Y = -18.7, -98.0
+XEN_VSS_X = -19.6               # XEN's source line down to the vss rail
+XEW_X, XEW_Y = 15.6, -100.5
+PW_UP_X = 20.8                  # pw climbs in met4 to the well divider's tap
+R2W_LENGTH = 10.6               # the well divider's lower resistor, as in the schematic
+CX_BOX = (15.0, -96.0, 4.2, 19.0)  # x's MIM, left of the well divider, 8 um clear of the b resistors
+
 
 def stack(cell, x, y, low, high):
     """Via stack from metal level low to high (0 li, 1 met1 ... 4 met4), with a pad on each level."""
@@ -90,7 +129,7 @@ def mos(cell, x0, y0, width, length, fingers, kind):
     rect(cell, DIFF, left, y0, right, y0 + width)
     implant = PSDM if kind.startswith("p") else NSDM
     rect(cell, implant, left - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
-    if kind == "nlvt":
+    if kind in ("nlvt", "plvt"):
         rect(cell, LVTN, left - 0.18, y0 - 0.18, right + 0.18, y0 + width + 0.18)
     for s in strips:
         cut_array(cell, LICON, s - 0.085, y0 + 0.06, s + 0.085, y0 + width - 0.06, 0.17, 0.17)
@@ -252,10 +291,44 @@ def bank(cell):
         stack(cell, side * (CAP_INNER - 1.1), -51.5, 1, 3)
         rect(cell, M3, side * (CAP_INNER - 1.35), -51.75, side * (CAP_INNER + 0.2), -51.25)
 
+    isolated_well(cell, top)
     resistors(cell)
     code_lines(cell)
     drivers(cell)
+    generator(cell)
 
+
+def isolated_well(cell, top):
+    """Deep n-well under the switch column, its ring, the p-well taps and the pw bars."""
+    tap_top = top + 0.15
+    tap_bottom = 2 * CENTRE_Y - tap_top
+    inner_top = tap_top + 0.45
+    inner_bottom = 2 * CENTRE_Y - inner_top
+    rect(cell, DNWELL, -DNW_EDGE, inner_bottom - 1.03, DNW_EDGE, inner_top + 1.03)
+    outer_top = inner_top + 1.43
+    outer_bottom = 2 * CENTRE_Y - outer_top
+    for y0, y1 in ((inner_top, outer_top), (outer_bottom, inner_bottom)):
+        rect(cell, NWELL, -RING_OUT, y0, RING_OUT, y1)
+    for side in (-1, 1):
+        rect(cell, NWELL, side * RING_IN, outer_bottom, side * RING_OUT, outer_top)
+    bar_top = 2 * CENTRE_Y - PW_BAR_Y
+    # p-taps in the well, in li down and up to the bars; the ring is tapped only under the bars,
+    # so no well tap lies under the switch-node lines that run down beside the column
+    for side in (-1, 1):
+        x0, x1 = side * PW_TAP[0], side * PW_TAP[1]
+        tap(cell, min(x0, x1), tap_bottom, max(x0, x1), tap_top, "p")
+        xc = side * (PW_TAP[0] + PW_TAP[1]) / 2
+        rect(cell, LI, xc - 0.16, PW_BAR_Y - 0.2, xc + 0.16, bar_top + 0.2)
+    for y in (PW_BAR_Y, bar_top):
+        tap(cell, -RING_TAP_X, y - 0.2, RING_TAP_X, y + 0.2, "n")
+        cut_array(cell, MCON, -RING_TAP_X + 0.1, y - 0.085, RING_TAP_X - 0.1, y + 0.085, 0.17, 0.4)
+        rect(cell, M1, -RING_TAP_X - 0.05, y - 0.2, RING_TAP_X + 0.05, y + 0.2)
+        box(cell, VIA1, 0, y, 0.15, 0.15)
+    rect(cell, M2, -0.15, bar_top - 0.25, 0.15, bar_top + PW_STUB)
+    # pw down the axis, between the two resistor groups, to its route below the rails
+    rect(cell, M2, -0.15, PW_ROUTE_Y - 0.25, 0.15, PW_BAR_Y + 0.25)
+    stack(cell, 0, PW_ROUTE_Y, 2, 4)
+    rect(cell, M4, -0.25, PW_ROUTE_Y - 0.25, PW_UP_X + 0.25, PW_ROUTE_Y + 0.25)
 
 
 def resistors(cell):
@@ -285,32 +358,39 @@ def line_top():
 
 
 def code_lines(cell):
-    """Code lines in met3, a mirrored pair a bit, joined in met4 below the bank and run to the drivers.
+    """Gate lines in met3, a mirrored pair a bit, joined in met4 below the bank and run to the drivers.
 
     Each pair turns below the resistors' tank ends, where no switch node is near, and the
-    outer pairs turn first, so no two lines cross.
+    outer pairs turn first, so no two lines cross. The gate driver's output climbs to its line
+    at G_STACK_Y; the code pin itself stays at the driver.
     """
     for bit in range(4):
         x = CODE_X[bit]
         jog = JOG_Y[bit]
-        target = DRIVER_X[bit] + 1.295
+        target = DRIVER_X[bit] + 1.195
         for side in (-1, 1):
             rect(cell, M3, side * x - CODE_WIDTH / 2, line_top(), side * x + CODE_WIDTH / 2, jog - 0.2)
             box(cell, VIA3, side * x, jog, 0.2, 0.2)
         rect(cell, M4, min(-x, target) - 0.2, jog - 0.2, max(x, target) + 0.2, jog + 0.2)
         box(cell, VIA3, target, jog, 0.2, 0.2)
-        rect(cell, M3, target - 0.2, jog + 0.2, target + 0.2, -102.525)
-        label(cell, M3, target, -101.5, 0.4, 0.6, f"code{bit}")
+        rect(cell, M3, target - 0.2, jog + 0.2, target + 0.2, G_STACK_Y)
 
 
 def drivers(cell):
-    """Per bit: MU from vdd and MD to vss on u, and the code inverter."""
-    # rails
+    """Per bit: the code inverter, MU from vdd and MD to x on u, and the gate driver.
+
+    The code pin reaches only the code inverter's and MD's gates. MU, MD and the gate driver's
+    nfet share one diffusion (vdd, u, x, g); the two pfets sit above in the vdig well.
+    """
+    # rails: vss, vdd and vdig as before, x below them; vdd and x run on to the generator
+    rect(cell, M1, XEN_VSS_X - 0.25, VSS_Y - 0.3, -GEN_R1_X[0] + 0.8, VSS_Y + 0.3)
+    rect(cell, M1, -14.0, VDIG_Y - 0.3, 14.0, VDIG_Y + 0.3)
+    rect(cell, M1, GEN_R1_X[0] - 0.25, VDD_Y - 0.3, -GEN_R1_X[0] + 0.8, VDD_Y + 0.3)
+    rect(cell, M1, GEN_X_LINE - 0.3, X_Y - 0.3, CX_BOX[0] + 0.5, X_Y + 0.3)
     for y, name in ((VSS_Y, "vss"), (VDD_Y, "vdd"), (VDIG_Y, "vdig")):
-        rect(cell, M1, -14.0, y - 0.3, 14.0, y + 0.3)
         label(cell, M1, -13.5, y, 0.6, 0.6, name)
 
-    # n-well over the inverter pfets, tapped to vdig along its rail
+    # n-well over the pfets, tapped to vdig along its rail
     rect(cell, NWELL, -14.0, -101.0, 14.0, -97.3)
     tap(cell, -13.5, VDIG_Y - 0.2, 13.5, VDIG_Y + 0.2, "n")
     cut_array(cell, MCON, -13.4, VDIG_Y - 0.085, 13.4, VDIG_Y + 0.085, 0.17, 0.4)
@@ -322,51 +402,193 @@ def drivers(cell):
     for bit in range(4):
         gx = DRIVER_X[bit]
         ny = -102.0                  # nfet diffusions, 0.42 um
-        py = -99.8                   # inverter pfet, 0.84 um
+        py = -99.8                   # pfet diffusions, 0.84 um
 
-        # substrate tap on vss
-        tap(cell, gx - 2.6, VSS_Y - 0.2, gx - 1.0, VSS_Y + 0.2, "p")
-        cut_array(cell, MCON, gx - 2.5, VSS_Y - 0.085, gx - 1.1, VSS_Y + 0.085, 0.17, 0.4)
+        # substrate tap on vss, right of the driver and clear of the next one's x strip
+        tap(cell, gx + 2.2, VSS_Y - 0.2, gx + 2.75, VSS_Y + 0.2, "p")
+        cut_array(cell, MCON, gx + 2.3, VSS_Y - 0.085, gx + 2.65, VSS_Y + 0.085, 0.17, 0.4)
 
-        # inverter nfet (vss, code, codeb), MU and MD (vdd, codeb, u, code, vss), inverter pfet
+        # code inverter (x, codeb), then MU, MD and the gate driver's nfet (vdd, u, x, g)
         inv, inv_gate = mos(cell, gx - 2.0, ny, 0.42, 0.15, 1, "nlvt")
-        pair, pair_gates = mos(cell, gx - 0.3, ny, 0.42, 0.15, 2, "nlvt")
+        row, row_gates = mos(cell, gx - 0.3, ny, 0.42, 0.15, 3, "nlvt")
         pinv, _ = mos(cell, gx - 2.0, py, 0.84, 0.15, 1, "p")
+        pdrv, _ = mos(cell, gx + 0.6, py, 0.84, 0.15, 1, "p")
+        gate_mu, gate_md, gate_gn = row_gates
 
-        # vss and vdd strips down to their rails, vdig strip up to its tap
-        rect(cell, LI, inv[0] - 0.085, VSS_Y, inv[0] + 0.085, ny + 0.3)
-        for s, y in ((pair[2], VSS_Y), (pair[0], VDD_Y)):
+        # x strips down to the x rail, vdd strip to its rail, pfet sources up to the vdig tap
+        for s, y in ((inv[0], X_Y), (row[2], X_Y), (row[0], VDD_Y)):
             rect(cell, LI, s - 0.085, y - 0.165, s + 0.085, ny + 0.3)
             box(cell, MCON, s, y, 0.17, 0.17)
-        s = pinv[0]
-        rect(cell, LI, s - 0.085, py + 0.5, s + 0.085, VDIG_Y)
+        for s in (pinv[0], pdrv[0]):
+            rect(cell, LI, s - 0.085, py + 0.5, s + 0.085, VDIG_Y)
 
-        # codeb: inverter drains joined, then to the MU gate
+        # codeb: inverter drains joined, then a poly bar to the MU gate and the gate driver
         s = inv[1]
         rect(cell, LI, s - 0.085, ny + 0.1, s + 0.085, py + 0.74)
-        gate_mu = pair_gates[0]
         rect(cell, POLY, gate_mu - 0.075, ny + 0.42, gate_mu + 0.075, -100.9)
-        rect(cell, POLY, gx - 0.6, -101.1, gate_mu + 0.075, -100.9)
+        rect(cell, POLY, gx - 0.6, -101.1, gate_gn + 0.075, -100.9)
+        rect(cell, POLY, gate_gn - 0.075, ny + 0.42, gate_gn + 0.075, py)
         poly_contact(cell, gx - 0.6, -101.0)
         rect(cell, LI, s - 0.085, -101.165, gx - 0.6, -100.835)
 
-        # code: inverter gate through both devices, MD gate, one bar below
+        # code pin: inverter gate through both devices, MD gate, one bar below to the pin
         g = inv_gate[0]
-        gate_md = pair_gates[1]
+        pin_x = gx + 1.7
         rect(cell, POLY, g - 0.075, ny - 0.6, g + 0.075, py)
         rect(cell, POLY, gate_md - 0.075, ny - 0.6, gate_md + 0.075, ny)
-        rect(cell, POLY, g - 0.075, ny - 0.6, gx + 1.295, ny - 0.45)
-        poly_contact(cell, gx + 1.295, ny - 0.525)
-        stack(cell, gx + 1.295, ny - 0.525, 0, 3)
+        rect(cell, POLY, g - 0.075, ny - 0.6, pin_x, ny - 0.45)
+        poly_contact(cell, pin_x, ny - 0.525)
+        stack(cell, pin_x, ny - 0.525, 0, 2)
+        label(cell, M2, pin_x, ny - 0.525, 0.5, 0.5, f"code{bit}")
 
         # u up to its line
-        s = pair[1]
+        s = row[1]
         rect(cell, LI, s - 0.085, ny + 0.1, s + 0.085, -100.3)
         stack(cell, s, -100.3, 0, 2)
         rect(cell, M2, s - 0.15, -100.3, s + 0.15, U_Y[bit])
         stack(cell, s, U_Y[bit], 1, 2)
         reach = line_x(1, bit) + 0.25
         rect(cell, M1, min(s - 0.25, -reach), U_Y[bit] - 0.2, max(s + 0.25, reach), U_Y[bit] + 0.2)
+
+        # g: driver drains joined, up to the gate line in met3
+        s = row[3]
+        rect(cell, LI, s - 0.085, ny + 0.1, s + 0.085, py + 0.74)
+        stack(cell, s, G_STACK_Y, 0, 3)
+
+
+def generator(cell):
+    """x's divider: R1 (five 20 um segments) from vdd over R2 and XEN to vss, XPU from vdd while
+    asleep; then pw's divider and x's capacitor."""
+    bottom = GEN_TOP
+    for x in GEN_R1_X + [GEN_R2_X]:
+        length = 20 if x != GEN_R2_X else R2_LENGTH
+        low = resistor(cell, x, GEN_TOP, length)
+        bottom = min(bottom, low)
+    for layer in (RPM, PSDM, NPC):
+        rect(cell, layer, GEN_R1_X[0] - 0.375, bottom - 0.2, GEN_R2_X + 0.375, GEN_TOP + 0.2)
+    end = 2.16
+    top_end = (GEN_TOP - end, GEN_TOP)
+    low_end = (bottom, bottom + end)
+    # R1 in series: vdd at A's foot, A-B at the head, B-C at the foot, C-D head, D-E foot,
+    # E's head with R2's head is x
+    pairs = [(0, 1, top_end), (1, 2, low_end), (2, 3, top_end), (3, 4, low_end)]
+    for i, j, (y0, y1) in pairs:
+        rect(cell, M1, GEN_R1_X[i] - 0.25, y0, GEN_R1_X[j] + 0.25, y1)
+    rect(cell, M1, GEN_R1_X[0] - 0.25, VDD_Y, GEN_R1_X[0] + 0.25, bottom + end)
+    rect(cell, M1, GEN_R1_X[4] - 0.25, top_end[0], GEN_R2_X + 0.25, top_end[1])
+
+    # x down on met2 to its rail
+    box(cell, VIA1, GEN_X_LINE, GEN_TOP - 0.4, 0.15, 0.15)
+    rect(cell, M2, GEN_X_LINE - 0.15, X_Y - 0.25, GEN_X_LINE + 0.15, GEN_TOP - 0.15)
+    box(cell, VIA1, GEN_X_LINE, X_Y, 0.15, 0.15)
+
+    # XEN: drain on R2's foot, source on vss with a p-tap beside it
+    r2_foot = GEN_TOP - 2 * end - R2_LENGTH
+    en, en_gate = mos(cell, XEN_X, XEN_Y, 2.0, 0.15, 1, "n")
+    for s in en:
+        rect(cell, LI, s - 0.085, XEN_Y - 0.05, s + 0.085, XEN_Y + 2.05)
+    rect(cell, M1, GEN_R2_X - 0.25, XEN_Y + 1.45, en[0] + 0.2, r2_foot + end)
+    box(cell, MCON, en[0], XEN_Y + 1.65, 0.17, 0.17)
+    tap(cell, en[1] + 0.8, XEN_Y, en[1] + 1.2, XEN_Y + 2.0, "p")
+    rect(cell, LI, en[1], XEN_Y + 0.3, en[1] + 1.0, XEN_Y + 0.63)
+    box(cell, MCON, en[1], XEN_Y + 0.4, 0.17, 0.17)
+    rect(cell, M1, XEN_VSS_X - 0.15, XEN_Y + 0.175, en[1] + 0.2, XEN_Y + 0.625)
+    box(cell, VIA1, XEN_VSS_X, XEN_Y + 0.4, 0.15, 0.15)
+    rect(cell, M2, XEN_VSS_X - 0.15, VSS_Y - 0.25, XEN_VSS_X + 0.15, XEN_Y + 0.65)
+    box(cell, VIA1, XEN_VSS_X, VSS_Y, 0.15, 0.15)
+
+    # XPU: lvt pfet in its own n-well on vdd, sources and well tap on vdd, drain on x
+    pu, pu_gates = mos(cell, XPU_X, XPU_Y, 4.0, 0.35, 2, "plvt")
+    tap_x = pu[2] + 0.75
+    rect(cell, NWELL, XPU_X - 0.4, XPU_Y - 0.9, tap_x + 0.6, XPU_Y + 4.4)
+    tap(cell, tap_x - 0.2, XPU_Y, tap_x + 0.2, XPU_Y + 4.0, "n")
+    for s in (pu[0], pu[2]):
+        rect(cell, LI, s - 0.085, XPU_Y - 0.65, s + 0.085, XPU_Y + 0.1)
+    rect(cell, LI, tap_x - 0.16, XPU_Y - 0.65, tap_x + 0.16, XPU_Y + 0.1)
+    rect(cell, LI, pu[0] - 0.085, XPU_Y - 0.65, tap_x + 0.16, XPU_Y - 0.35)
+    rect(cell, LI, pu[0] - 0.085, VDD_Y - 0.165, pu[0] + 0.085, XPU_Y - 0.35)
+    box(cell, MCON, pu[0], VDD_Y, 0.17, 0.17)
+    box(cell, MCON, pu[1], XPU_Y + 1.0, 0.17, 0.17)
+    rect(cell, M1, GEN_X_LINE - 0.25, XPU_Y + 0.8, pu[1] + 0.2, XPU_Y + 1.2)
+    box(cell, VIA1, GEN_X_LINE, XPU_Y + 1.0, 0.15, 0.15)
+
+    # bias_en: XPU's gates joined above it, XEN's gate below it, one met1 line between, and down
+    # to met3 below the rails, across to the well divider's XEW
+    rect(cell, POLY, pu_gates[0] - 0.175, XPU_Y + 4.13, pu_gates[1] + 0.175, XPU_Y + 4.43)
+    poly_contact(cell, pu_gates[0], XPU_Y + 4.5)
+    rect(cell, POLY, en_gate[0] - 0.075, XEN_Y - 0.9, en_gate[0] + 0.075, XEN_Y)
+    poly_contact(cell, en_gate[0], XEN_Y - 0.9)
+    for x, y in ((pu_gates[0], XPU_Y + 4.5), (en_gate[0], XEN_Y - 0.9)):
+        box(cell, MCON, x, y, 0.17, 0.17)
+        box(cell, M1, x, y, 0.45, 0.45)
+    rect(cell, M1, pu_gates[0] - 0.2, XPU_Y + 4.3, pu_gates[0] + 0.2, XEN_Y - 0.9)
+    rect(cell, M1, en_gate[0] - 0.2, XEN_Y - 1.1, pu_gates[0] + 0.2, XEN_Y - 0.7)
+    en_y = (XPU_Y + XEN_Y) / 2 + 2.0
+    label(cell, M1, pu_gates[0], en_y, 0.4, 0.6, "bias_en")
+    stack(cell, pu_gates[0], en_y - 1.0, 1, 2)
+    rect(cell, M2, pu_gates[0] - 0.15, EN_ROUTE_Y - 0.25, pu_gates[0] + 0.15, en_y - 1.0)
+    box(cell, VIA2, pu_gates[0], EN_ROUTE_Y, 0.2, 0.2)
+    rect(cell, M3, pu_gates[0] - 0.25, EN_ROUTE_Y - 0.2, XEW_X + 0.62, EN_ROUTE_Y + 0.2)
+
+    well_divider(cell)
+
+    # CX: top plate on x, down in met4 to the x rail; bottom plate to the right vss strap
+    x0, y0, w, h = CX_BOX
+    rect(cell, CAPM, x0, y0, x0 + w, y0 + h)
+    rect(cell, M4, x0, y0, x0 + w, y0 + h)
+    cut_array(cell, VIA3, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + h - 0.2, 0.2, 0.2)
+    rect(cell, M3, x0 - 0.3, y0 - 0.3, x0 + w + 0.3, y0 + h + 0.3)
+    rect(cell, M3, STRAP_X + 0.5, y0 + h / 2 - 0.5, x0 - 0.3, y0 + h / 2 + 0.5)
+    rect(cell, M4, x0, X_Y - 0.25, x0 + 0.8, y0 + 0.5)
+    stack(cell, x0 + 0.25, X_Y, 1, 4)
+
+
+def well_divider(cell):
+    """pw: XEW from vdd while awake, R1W (five 20 um segments, the mirror of R1) and R2W to vss."""
+    xs = [-x for x in GEN_R1_X]
+    bottom = GEN_TOP
+    for x in xs + [-GEN_R2_X]:
+        length = 20 if x != -GEN_R2_X else R2W_LENGTH
+        bottom = min(bottom, resistor(cell, x, GEN_TOP, length))
+    for layer in (RPM, PSDM, NPC):
+        rect(cell, layer, -GEN_R2_X - 0.375, bottom - 0.2, xs[0] + 0.375, GEN_TOP + 0.2)
+    end = 2.16
+    top_end = (GEN_TOP - end, GEN_TOP)
+    low_end = (bottom, bottom + end)
+    # xt2 at A's foot, A-B at the head, B-C at the foot, C-D head, D-E foot, E's head with R2W's
+    # head is pw
+    pairs = [(0, 1, top_end), (1, 2, low_end), (2, 3, top_end), (3, 4, low_end)]
+    for i, j, (y0, y1) in pairs:
+        rect(cell, M1, xs[j] - 0.25, y0, xs[i] + 0.25, y1)
+    rect(cell, M1, xs[4] - 0.25, top_end[0], -GEN_R2_X + 0.25, top_end[1])
+    # R2W's foot down to the vss rail
+    r2_foot = GEN_TOP - 2 * end - R2W_LENGTH
+    box(cell, VIA1, -GEN_R2_X, r2_foot + 0.3, 0.15, 0.15)
+    rect(cell, M2, -GEN_R2_X - 0.15, VSS_Y - 0.25, -GEN_R2_X + 0.15, r2_foot + 0.55)
+    box(cell, VIA1, -GEN_R2_X, VSS_Y, 0.15, 0.15)
+    # pw up from its route to the head bridge
+    rect(cell, M4, PW_UP_X - 0.25, PW_ROUTE_Y - 0.25, PW_UP_X + 0.25, GEN_TOP - 1.0)
+    stack(cell, PW_UP_X, GEN_TOP - 1.0, 1, 4)
+
+    # XEW: drain on vdd, source along the foot of the resistors to A's foot, gate from bias_en's
+    # route, a p-tap beside it down to the vss rail
+    ew, ew_gate = mos(cell, XEW_X, XEW_Y, 2.0, 0.15, 1, "n")
+    for s in ew:
+        rect(cell, LI, s - 0.085, XEW_Y - 0.05, s + 0.085, XEW_Y + 2.05)
+    rect(cell, LI, ew[0] - 0.085, VDD_Y - 0.165, ew[0] + 0.085, XEW_Y)
+    box(cell, MCON, ew[0], VDD_Y, 0.17, 0.17)
+    route_y = bottom - 0.8
+    box(cell, MCON, ew[1], XEW_Y + 0.3, 0.17, 0.17)
+    rect(cell, M1, ew[1] - 0.2, route_y - 0.2, ew[1] + 0.2, XEW_Y + 0.5)
+    rect(cell, M1, ew[1] - 0.2, route_y - 0.2, xs[0] + 0.25, route_y + 0.2)
+    rect(cell, M1, xs[0] - 0.25, route_y - 0.2, xs[0] + 0.25, bottom + end)
+    tap(cell, ew[1] + 0.6, VSS_Y - 0.2, ew[1] + 1.0, XEW_Y + 1.1, "p")
+    box(cell, MCON, ew[1] + 0.8, VSS_Y, 0.17, 0.17)
+    rect(cell, POLY, ew_gate[0] - 0.075, XEW_Y + 2.0, ew_gate[0] + 0.075, XEW_Y + 2.6)
+    poly_contact(cell, ew_gate[0], XEW_Y + 2.6)
+    stack(cell, ew_gate[0], XEW_Y + 2.6, 0, 2)
+    rect(cell, M2, ew_gate[0] - 0.15, EN_ROUTE_Y - 0.25, ew_gate[0] + 0.15, XEW_Y + 2.6)
+    box(cell, VIA2, ew_gate[0], EN_ROUTE_Y, 0.2, 0.2)
 
 
 def main():

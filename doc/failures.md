@@ -271,7 +271,7 @@ clamp within a ns when sleep rises and leaves the slow release as it was.
 
 **Bank switches at 1.97 V.** An on switch has vdig (1.95 V at ff) on its gate and its nodes dip about 20 mV
 below vss with the swing, so its gate-source voltage reaches 1.97 V at code 15 (stress, ff_0c and ff_70c).
-Still open; it belongs to the bank.
+Fixed in the bank; see "Bank switches over 1.95 V" below.
 
 **Bias loop close to its damping limit at larger C_c (margin run, not a failure of the built design).** The
 step bench at ff_0c, code 0, with tk_pair copied to a scratch folder and C_c scaled in area: at 8 um (built) the
@@ -296,3 +296,43 @@ inverter on the stage's output switches near the register's old clock threshold,
 vaux at wake does not lift the output. Noref then holds ready at 0 % at all five corners, and the
 comparator's idle peak in the trip bench fell from 332 to 195 mV (tt), 267 to 211 mV (ss_0c) and 427 to 134 mV
 (ff_70c).
+
+## Bank switches over 1.95 V
+
+The runs named here are the stress bench through `signoff sim` on the models configuration with the drawn pair,
+bank and header (codes 0 and 15, no samples), the same run folders with the bank's earlier extracted netlist put
+back for the figures before the fix, the bank's own configuration through `signoff run`, and scratch copies of
+the stress and trim run folders with the bank's netlist edited or more nodes saved.
+
+**On switches at 1.973 V (ff_0c) and 1.967 V (ff_70c), code 15.** The tank's common mode carries a ripple at
+twice the LO frequency, about +-22 mV around vdd at boost. With a unit's switch on, a and b are one node behind
+the unit MIMs and reach vss only through the u resistors, so that ripple reaches the switch nodes almost whole:
+down to -26 mV at ff_0c during boost, plus a few mV across the switch. The channel drags the gate along, and the
+gate was the code pin itself, fed through the bench's 1 kOhm, so the pin rose 23 mV above vdig: 1.973 V against
+vss, and gate minus the lower switch node about as much. A hold on the gate alone cannot cure it: behind a local
+inverter with a 2 um pfet the gate still rides 24 mV above vdig, and a 10 um pfet with 1 pF on the gate leaves
+3 mV; the gate sits at vdig, so against vss it stays above 1.95 V.
+Fix, at the three places where the voltage arises:
+- the plates of an on unit sit at x, about 6 % of vdd (51 mV at ff_0c), not at vss: MD pulls u to x, which a
+  divider from vdd gives while bias_en is high (about 7 uA awake, nothing asleep). Asleep x rests at vdd, so after
+  a wake the plates come down from above and never dip below vss while x settles. Dividers that started x from
+  vss at wake left the plates 5 to 15 mV up when the boost swing arrived, and the switch nodes reached -4 to
+  -16 mV;
+- each switch gate is driven by its own inverter inside the bank, whose low level, like the code inverter's, is
+  x, so the code pin only meets two minimum gates and no device around the gate sees the gate's ripple against
+  vss;
+- the switches sit in a deep n-well, whose p-well pw is held at about 10 % of vdd by a second divider, so gate to
+  bulk is the gate against nearly its own channel level. A first draw took the well from x through 19 kOhm: the
+  charge an on-going bit's plates bring down onto x at a code change lifts x by up to 0.3 V for some 10 ns, the
+  well followed, every off unit's junctions moved, and the trim bench's largest step rose from 1.48 to 1.53 %
+  (ss_70c). With the well on an ideal source the step read 1.47 %, with its own divider 1.47 % as well.
+On the extracted core the stress bench now reads bank_v 1.9505 V at ff_0c and ff_70c, code 15 (1.378 and
+1.367 V at code 0), with every switch node at 42 mV or more. A scratch copy of the ff_0c run that saves every
+bank node gives, once the LO swings (8 to 60 ns): gate to switch node 1.895 V, gate to well 1.933 V, drain to
+source 19 mV, the gate drivers 1.906 V; asleep and at the wake edge the gate sits at vdig over a well at vss,
+1.950 V (1.95001 V at the wake edge), as any vdig logic input does.
+Still over the row: the bench counts the code pin against vss as the switch's gate. The pin now drives only the
+code inverter and MD, and it sits at its 1.95 V drive plus 0.46 mV, kicked through those two gates by x when
+bias_en rises (0.1 mV while the LO runs). No circuit can bring a pin driven at exactly the limit to or below it.
+The enable devices of the two dividers have bias_en, a vdig logic net, on their gates; it reaches 1.97 V against
+vss when ready rises (ff_0c), as it does at the pair's own bias switches.
