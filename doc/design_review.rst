@@ -125,8 +125,11 @@ finding on the current netlists is kept in doc/review.md.
        over the 1.8 V devices' rating. No row checked device voltages.
      - high
      - The followers sit in an isolated p-well with the bulk on the source, and the taps moved three string
-       units below vthr. The bank's on switches reach 1.97 V (vdig on the gate, the switch nodes dipping
-       below vss) and are still open.
+       units below vthr. The bank's on switches reached 1.97 V (vdig on the gate, the switch nodes dipping
+       below vss with the tank's common-mode ripple): each switch gate is now driven inside the bank, an on
+       unit's plates sit at about 6 % of vdd while the LO is enabled, and the switches have their own
+       p-well. They stay within 1.933 V while the LO runs; at the wake edge a gate at vdig over its well at
+       vss reads 1.950005 V, still open.
      - stress at ff_0c and ff_70c, codes 0 and 15 (device_voltage)
    * - F5
      - The trim bench left out the detector's coupling on the mixer side of C_o, about -0.25 % in frequency
@@ -143,6 +146,8 @@ finding on the current netlists is kept in doc/review.md.
      - medium
      - Every deck saves only the nodes it reads; the wake bench runs one burst and a sleep (301 ns in place
        of 551 ns), its start-up probe has quiet supplies of its own so its devices are bypassed, and the
-       trip bench ends at 900 ns. The new mismatch rows still cost most of CI's time.
+       trip bench ends at 800 ns. The drawn blocks are simulated from Magic's extraction with the parallel
+       fingers of each device merged into one (every wiring capacitor kept), and decks that read no
+       frequency use 20 ps steps: a wake run fell from 208 s to 40 s with its figures within 0.6 %.
      - .ci/run prints its time; the figure is in the README
 

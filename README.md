@@ -56,8 +56,8 @@ block alone.
 
 | block | area | wiring | matching | own row |
 |---|---|---|---|---|
-| tk_pair | 1421 um2 | 140 fF | pair and sense fingers in one row with dummies at both ends, in an order that a half turn maps onto itself with the two halves exchanged (the pair's centroids lie 0.16 um either side of the sense fingers); C_c, C_o and R_b mirrored about the row's axis; tank_p and tank_n leave on met3 at opposite edges | negative conductance at boost over a fixed 0.80 mS, at least 2 |
-| tk_bank | 8680 um2 | 468 fF | 15 unit MIMs a side on mirrored met3 tank sheets, bits interleaved 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 so each bit is centred; switches on the axis, symmetric under a half turn, code lines as mirrored pairs | loss at code 15 at most 0.10 mS; no capacitance reversal over 20 mismatch samples |
+| tk_pair | 1407 um2 | 137 fF | pair and sense fingers in one row with dummies at both ends, in an order that a half turn maps onto itself with the two halves exchanged (the pair's centroids lie 0.16 um either side of the sense fingers); C_c, C_o and R_b mirrored about the row's axis; tank_p and tank_n leave on met3 at opposite edges | negative conductance at boost over a fixed 0.80 mS, at least 2 |
+| tk_bank | 9172 um2 | 637 fF | 15 unit MIMs a side on mirrored met3 tank sheets, bits interleaved 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 so each bit is centred; switches on the axis in their own p-well, symmetric under a half turn, code lines as mirrored pairs; the plate-level and well dividers beside them | loss at code 15 at most 0.10 mS; no capacitance reversal over 20 mismatch samples |
 | tk_header | 20.8 um2 | 4.4 fF | the pfet in four fingers with its n-well tap | drop at 30 uA at most 50 mV; sleep leakage at most 100 nA |
 
 Every capacitor that the extraction puts on a p-side net of the pair or the bank equals its mirror within
@@ -68,82 +68,39 @@ seed (doc/failures.md).
 
 ## Results
 
-All figures below are from `signoff run` in a clean-clone CI run of commit 8e2cc06, on the extracted pair,
-bank and header with the detector, comparator and control as schematics, at the typical corner tt (0.75 V,
-vdig 1.8 V, 27 C) unless a column says otherwise. The bench named is the deck in `benches/`.
-`doc/datasheet.md` has every row at its worst corner.
+The figures below are from `signoff run` in the clean-clone CI run of commit 4c374fa, on the extracted pair,
+bank and header with the detector, comparator and control as schematics, worst over the five corners (tt,
+ss_0c, ss_70c, ff_0c, ff_70c) and codes 0 and 15. `doc/datasheet.md` has every row with its corner, the
+frequency of every code at each corner, the model's figures and the curves.
 
-| figure | code 0 | code 15 | worst corner | limit | bench |
-|---|---|---|---|---|---|
-| start-up to 90 % of settled amplitude | 6.7 ns | 8.3 ns | 10.9 ns (ss_70c, code 15) | 100 ns | wake |
-| gates at the start-up bias after en | 2.5 ns | 2.5 ns | | | wake |
-| ready after en | 12.7 ns | 14.2 ns | 23.1 ns (ss_70c, code 15) | 150 ns | wake |
-| amplitude at the mixer gates when ready rises | 946 mV | 931 mV | 746 mV (ss_70c, code 15) | >= 360 mV | wake |
-| settled amplitude at the mixer gates, run bias | 540 mV | 535 mV | 427 mV (ss_0c, code 15) | >= 400 mV | wake |
-| power from vdd, vdig and ibias, run bias | 628 uW | 629 uW | | <= 1600 uW | wake |
-| supply power 50 to 100 ns into a sleep | 360 nW | 361 nW | 583 nW (ss_70c) | | wake |
-| header drop (vdig to vaux), run bias | 14.1 mV | 14.1 mV | | | wake |
-| negative conductance over tank loss, boost | 3.40 | 3.33 | 2.74 (ss_70c, code 15) | >= 2 | gneg |
-| the same at run bias | 2.41 | 2.36 | 1.86 (ss_70c, code 15) | | gneg |
-| coupling divider alpha | 0.749 | 0.749 | | | gneg |
-| trip amplitude at the mixer gates | 422 mV | | 412 to 444 mV over the corners | >= 360 mV | trip |
-| trip amplitude, 20 mismatch samples | 399 to 450 mV; 389 to 473 mV at ss_0c and ff_70c | | | >= 360 mV | trip |
-| trim error of the best code | 0.51 % | | 0.51 % (tt, ff_70c) | <= 1 % | trim |
-| amplitude at ready, vdd or the mixer bias late | | 856 to 943 mV (cases 0 to 7) | 711 mV (ss_70c, case 5) | >= 360 mV | order |
-| amplitude at ready after sleeps of 5 to 50 ns | | 865 to 922 mV | 715 mV (ss_70c, 5 ns) | >= 360 mV | rewake |
-| largest terminal voltage, ff_0c and ff_70c | 1.71 V | 1.98 V (bank switches; missed) | | <= 1.95 V | stress |
-| envelope decay ratio after bias and supply steps | 0.75 (missed) | 0.17 | 0.89 (ff_0c, code 0; missed) | <= 0.5 | step |
+| figure | worst | limit | bench |
+|---|---|---|---|
+| start-up to 90 % of settled amplitude | 11.9 ns (ss_70c, code 15) | 100 ns | wake |
+| ready after en | 24.9 ns (ss_70c, code 15) | 150 ns | wake |
+| settled amplitude at the mixer gates | 456 mV (ss_70c, code 15) | >= 400 mV | wake |
+| amplitude at the mixer gates when ready rises | 740 mV; 851 mV over 20 samples at tt | >= 360 mV | wake |
+| power, oscillating, tt | 637 uW | <= 1600 uW | wake |
+| negative conductance over tank loss at boost | 2.64 (ss_70c, code 15) | >= 2 | gneg |
+| trim error of the best code | 0.50 % (ss_0c), no reversal | <= 1 % | trim |
+| trip amplitude | 410 mV (ss_0c); 377 mV over 20 samples at ss_0c | >= 360 mV | trip |
+| bias-loop decay ratio after a step | 0.20 (ff_0c, code 0); 0.25 over 20 samples at ss_0c | <= 0.5 | step |
+| largest device voltage, ff_0c and ff_70c | 1.950005 V (bank switch gate over its well at the wake edge; missed) | <= 1.95 V | stress |
+| model's start-up against the transistors' | 8.5 % (ss_70c) | <= 20 % | model |
+| phase noise at 1 MHz, Leeson estimate | -113.6 dBc/Hz (ff_70c) | <= -105 (stretch) | model |
+| control logic: bench failures; flow slack slow / fast; violations | 0; 0.62 / 0.88 ns; 0 | 0; >= 0; 0 | logic, flow |
 
-The amplitude at ready lies far above the trip point because the tank grows through the trip point in a
-few nanoseconds and settles at its larger boost amplitude before the detector and comparator have raised
-ready. The trip bench ramps the amplitude slowly to read the trip point itself. The sleep figure still holds
-the recharge of the comparator clamp's RC; a long sleep settles to nanowatts.
-
-Frequency of every code at tt (trim bench, extracted core, GHz):
-
-| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f | 2.623 | 2.590 | 2.558 | 2.528 | 2.493 | 2.468 | 2.437 | 2.414 | 2.383 | 2.359 | 2.338 | 2.316 | 2.291 | 2.272 | 2.251 | 2.234 |
-
-Code 6 lies 0.51 % from 2.45 GHz at tt, and the best code lies within 0.52 % at every corner. The largest
-step is 1.40 % at tt and 1.48 % at ss.
+The amplitude at ready lies far above the trip point because the tank grows through the trip point in a few
+nanoseconds and settles at its larger boost amplitude before the detector and comparator have raised ready.
+The trip bench ramps the amplitude slowly to read the trip point itself.
 
 ![Start-up and ready at tt](doc/wake_tt.png)
 
-The gneg and wake benches at the crossings of the specification's ranges that the locked corners leave out
-(slow and cold at 0.85 V, fast and hot at 0.65 V, the skewed processes, each end of vdig against each end of
-vdd) are in doc/crossings.md, every row met (code 15, commit 8e2cc06). The trip and trim benches there, and
-the wake bench with the bias reference at 8 and 12 uA, were not recorded on the final netlists.
+## Ports and use
 
-## Ports
-
-| port | kind | range or level | note |
-|---|---|---|---|
-| vdd, vss | supply | 0.65 to 0.85 V | oscillator rail; the coil's centre tap is on vdd |
-| vdig | supply | 1.6 to 1.95 V | logic, bias mirror, header, detector and comparator |
-| tank_p, tank_n | analog | swing above vdd | to the coil ends; the coil is outside the core |
-| lo_p, lo_n | analog out | at least 400 mV peak differential | mixer switch gates, after the output capacitors |
-| en | vdig logic in | 0 / vdig | sleep while low; see the power-up rule below |
-| code[3:0] | vdig logic in, static | 0 / vdig | frequency falls as the code rises |
-| ibias | bias current in | 10 uA at every corner | flows into the reference diode |
-| vthr | reference in | 1.60 V, 1.55 to 1.65 V | sets the amplitude at which ready rises |
-| ready | vdig logic out | 0 / vdig | sticky once set; low while en is low |
-
-## Using the IP
-
-The coil (7.76 nH differential with its 1.6 kOhm parallel loss) connects tank_p and tank_n to a centre tap on
-vdd. The mixer switch gates connect to lo_p and lo_n with their own bias. Apply 10 uA to ibias and 1.60 V to
-vthr whenever vdig is up. Raise en to wake the LO. Ready rises once the differential amplitude at lo_p/lo_n
-has passed about 420 mV, and stays high until en falls. Set the code once for the wanted channel. Code 0 is
-the highest frequency.
-
-You must hold en low until vdig is within its range, and for at least 100 ns after that. The ready register
-is cleared only while en is low, so a vdig ramp with en already high can leave ready set with no LO. vdd and
-the mixer bias may come up after en: ready then rises only once the LO has grown (order bench, ramps of 1 to
-20 ns up to 30 ns after en). A sleep of 5 ns or more between two bursts clears ready.
-
-The ready threshold follows vthr at about 0.17 mV per mV. Across 1.55 to 1.65 V the trip stays between 403
-and 453 mV at every corner.
+The datasheet (`doc/datasheet.md`) is the user guide: its pins, how to power up, wake and tune the LO, every
+row of the specification at its worst corner, the frequency of every code, the model's figures and the main
+curves. Its hand-written part is `doc/datasheet_guide.md`; `scripts/datasheet.py` writes the rest from a
+sign-off run.
 
 ## Building and testing
 
@@ -163,13 +120,14 @@ packages are listed in `requirements.txt`.
 | `make logic` | the Icarus bench of the control on the RTL and on the hand netlist's cells; prints its failures |
 | `make equiv` | proves the hand netlist of tk_ctrl equal to Yosys's netlist of rtl/ctrl.sv |
 | `make flow` | takes tk_ctrl through the stock OpenROAD flow at the slow and fast corners; prints slacks and violations |
+| `python3 scripts/datasheet.py 'RUN'` | writes doc/datasheet.md from the last sign-off run's values (RUN names that run); `scripts/plot_codes.py` draws doc/codes.png from it |
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
 
-`.ci/run` installs the Python packages and runs `make test`. Its clean-clone run of commit 8e2cc06 on 8 cores
-spent 4241 s in the rows of the models configuration alone, about 72 minutes from start to the end of that
-configuration, against a budget of 30 minutes. The extracted core costs about four times the schematic's
-simulation time, and the mismatch rows take most of it.
+`.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone run of
+commit 4c374fa took 1744 s on 8 cores (the models configuration's rows 1491 s, its planted faults 176 s),
+against a budget of 30 minutes. The drawn blocks are simulated with their fingers merged, and decks that read
+no frequency use 20 ps steps; the trip bench (75 runs) and the wake bench (30 runs) take most of the time.
 
 ## Repository
 
@@ -181,17 +139,17 @@ simulation time, and the mismatch rows take most of it.
 | `gmid/` | gm/ID table sweeps and the pair sizing |
 | `signoff/` | the specification's limits (a copy of the locked file), the project's configurations and the pending list |
 | `crossings/` | the corners of the crossing runs, outside CI |
+| `model/` | the behavioural model of the LO, its block runs and its command bench |
 | `rtl/`, `tb/`, `flow/` | the control logic, its Icarus bench, its stock-flow configuration and timing script |
 | `tests/` | pytest suites, planted faults in `tests/faults/` |
 | `doc/` | the design review record, the status of each finding, the failure notes, the datasheet and plots |
 
 ## Not built yet
 
-The behavioural model, the control logic in SystemVerilog with its bench and flow, and the planted faults that
-come with them are listed in `signoff/pending`. So are the rows and budgets that are missed on the extracted
-core: the bias loop's damping after a step (decay ratio up to 0.89 at ff_0c against 0.5), the bank
-switches' gate voltage at the fast corners (1.98 V against 1.95 V), ready with no bias reference at ff_70c,
-the bank's coverage budget (about 0.5 % short at ss and ff) and the trip spread (about 17 mV against a
-12 mV target). The planted circuit fault cc_own_drain patches the pair's schematic, which is now simulated
-from its layout, so it is a listed miss until it moves. CI takes about 72 minutes on 8 cores, over its
-30-minute budget.
+The wake-up search of the coarse code and the quadrature version come after this release. Still open on the
+extracted core, each listed in `signoff/pending` with its figure: the bank switches' gate against their well
+at the wake edge (1.950005 V against 1.95 V at the fast corners), the bank's coverage budget (about 0.5 %
+short at ss and ff) and the trip spread (about 14 mV against a 12 mV target). The planted circuit fault
+cc_own_drain patches only the pair's schematic, which is simulated from its layout, so it no longer reaches
+the simulated netlist and stays a listed miss; cc_oversized, a sizing slip made alike in the pair's schematic
+and layout, is caught by the bias-step row.

@@ -281,6 +281,16 @@ the vdd step gives 0.57 and the boost-to-run change swings about as far back as 
 Code 15 gives 0, 0.27 and 0.44. The loop does not squeg at 1.4x, but its margin to a swing ratio of 0.5 is under
 1.2x in C_c area. Not changed here: a smaller C_c or a slower bias pole belongs to the pair.
 
+**The bias loop rang on the extracted core.** With C_c at 8 x 8 um the step bench on the extracted core read a
+decay ratio of 0.89 at ff_0c, code 0, finger by finger, and 0.80 with the fingers merged (0.45 on the
+schematic at worst), after the boost-to-run change. The wiring adds little to the gate and bias nodes (16 and
+15 fF), and the cause was not pinned to one parasitic. Scratch copies of the ff_0c, code 0 run with the
+netlist edited settled the remedy: 0.3, 1 and 3 pF on the bias node made the loop squeg (a slower bias node is
+the wrong way), half R_b gave 0.33, C_c at 7 x 7 um 0.21 and at 6 x 6 um 0. Fix: C_c at 7 x 7 um in the
+schematic and the layout. `signoff sim` of the step bench then gave at most 0.20 over the five corners and
+codes 0 and 15, and 0.25 and 0.19 over 20 samples at ss_0c and ff_70c, code 0; the gneg ratio fell from 2.74
+to 2.65 at its worst (ss_70c, code 15).
+
 **Ready with no bias reference at ff_70c.** With ibias at 0 the noref bench raised ready 75.5 ns after en at
 ff_70c (extracted core), and not at the other corners within its 100 ns. The cause was not leakage through the
 mirror: with no bias the detector's sinks are off as well, so env and ref float up (1.02 to 1.32 V and 1.08 to
@@ -331,8 +341,6 @@ On the extracted core the stress bench now reads bank_v 1.9505 V at ff_0c and ff
 bank node gives, once the LO swings (8 to 60 ns): gate to switch node 1.895 V, gate to well 1.933 V, drain to
 source 19 mV, the gate drivers 1.906 V; asleep and at the wake edge the gate sits at vdig over a well at vss,
 1.950 V (1.95001 V at the wake edge), as any vdig logic input does.
-Still over the row: the bench counts the code pin against vss as the switch's gate. The pin now drives only the
-code inverter and MD, and it sits at its 1.95 V drive plus 0.46 mV, kicked through those two gates by x when
-bias_en rises (0.1 mV while the LO runs). No circuit can bring a pin driven at exactly the limit to or below it.
+The stress bench then still counted the code pin against vss as the switch's gate (1.9505 V: the pin's 1.95 V drive plus 0.46 mV kicked through the code inverter and MD when bias_en rises). The pin now reaches only those two minimum gates, so the bench reads each switch's own gate against its nodes, its well and x. It then reads 1.950005 V at ff_0c and ff_70c, code 15 (`signoff sim` of the stress bench, commit 4c374fa): the switch gate at vdig over its well at vss at the wake edge, before the well's divider has lifted it. Still open (signoff/pending); the remedy is a well that rests high while asleep, as x does.
 The enable devices of the two dividers have bias_en, a vdig logic net, on their gates; it reaches 1.97 V against
 vss when ready rises (ff_0c), as it does at the pair's own bias switches.

@@ -18,9 +18,9 @@ benches are in `benches/`.
 | R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the extracted core |
 | R9 CI time | One transient a corner for trim, one short burst for wake, 5 ps only in trim. `.ci/run` prints its own time. | see F6 |
 | S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
-| F1 bias loop's stability asserted, not shown | The step bench prints the envelope's decay ratio after the boost-to-run change, ibias +10 % for 30 ns and a 50 mV vdd step, at every corner for codes 0 and 15 (bias_step_decay) and over 20 samples at ss_0c and ff_70c (bias_step_decay_mismatch). Margin runs with C_c at 1.2x and 1.4x are in doc/failures.md. | open: on the schematic no squegging at 1.4x and the worst decay ratio 0.45; on the extracted core the ratio reaches 0.89 at ff_0c, code 0, against 0.5 (signoff/pending) |
+| F1 bias loop's stability asserted, not shown | The step bench prints the envelope's decay ratio after the boost-to-run change, ibias +10 % for 30 ns and a 50 mV vdd step, at every corner for codes 0 and 15 (bias_step_decay) and over 20 samples at ss_0c and ff_70c (bias_step_decay_mismatch). Margin runs with C_c at 1.2x and 1.4x on the schematic, and the extracted runs that chose 7 x 7 um, are in doc/failures.md. The planted fault cc_oversized (C_c back at 8 x 8 um in schematic and layout) is caught by bias_step_decay. | closed on the extracted core: C_c at 7 x 7 um (doc/failures.md); the rows are met in the CI run named in the README |
 | F2 detector reads common mode | The replica takes one coupling cap from each of lo_p and lo_n. The order bench runs vdd ramps of 1, 5 and 20 ns with en and 30 ns after it, and the mixer bias 30 ns late, at every corner (order_not_early, order_ready_time) and 20 samples at ss_0c and ff_70c (order_not_early_mismatch). | closed on the extracted core |
 | F3 sleep clamp as slow to engage as to release | A diode from sleep engages the clamp at once. The rewake bench runs sleeps of 5 to 50 ns at every corner (rewake_5ns to rewake_50ns); the trip bench's re-wake ready level and idle comparator peak are max rows (trip_ready_low, trip_idle_cmp). | closed on the extracted core |
-| F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). | open: the bank's on switches reach 1.97 V at code 15 (signoff/pending) |
+| F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). The bank drives each switch gate from inside over a raised channel level and the switches' own p-well; the bench reads each switch gate against its nodes, its well and its driver's low level. | open: 1.950005 V at ff_0c and ff_70c, code 15, the switch gate at vdig over its well at vss at the wake edge; within 1.933 V while the LO runs (signoff/pending) |
 | F5 trim bench's load | The trim bench instantiates the whole top level. | closed on the extracted core |
-| F6 CI time | Decks save only what they read; one-burst wake; isolated start-up probe; shorter trip bench. | open: a clean-clone run took about 72 minutes on 8 cores (signoff/pending, ci_time) |
+| F6 CI time | Decks save only what they read; one-burst wake; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; a shorter trip deck. | see the README for the time of the last clean-clone CI run |

@@ -1,0 +1,41 @@
+<!-- The hand-written part of the datasheet: scripts/datasheet.py puts it at the head of doc/datasheet.md. -->
+
+## What it is
+
+tahr-kindle is a 2.45 GHz local oscillator for the transmitter of a wearable patch's 2.4 GHz radio, on
+SKY130. A tail-less cross-coupled pair of nfet_01v8_lvt devices runs from a 0.65 to 0.85 V rail with an
+off-chip 7.76 nH coil, wakes from sleep and reaches 90 % of its amplitude within tens of nanoseconds, and
+raises a ready flag only once the amplitude at the mixer gates has passed a set level. A 4-bit capacitor bank
+sets the frequency in steps of about 1.4 %.
+
+## Pins
+
+| port | kind | range or level | note |
+|---|---|---|---|
+| vdd, vss | supply | 0.65 to 0.85 V | oscillator rail; the coil's centre tap is on vdd |
+| vdig | supply | 1.6 to 1.95 V | logic, bias mirror, header, detector and comparator |
+| tank_p, tank_n | analog | swing above vdd | to the coil ends; the coil is outside the core |
+| lo_p, lo_n | analog out | at least 400 mV peak differential | mixer switch gates, after the output capacitors |
+| en | vdig logic in | 0 / vdig | sleep while low; see the power-up rule below |
+| code[3:0] | vdig logic in, static | 0 / vdig | frequency falls as the code rises |
+| ibias | bias current in | 10 uA at every corner | flows into the reference diode |
+| vthr | reference in | 1.60 V, 1.55 to 1.65 V | sets the amplitude at which ready rises |
+| ready | vdig logic out | 0 / vdig | sticky once set; low while en is low |
+
+
+## Using it
+
+The coil (7.76 nH differential with its 1.6 kOhm parallel loss) connects tank_p and tank_n to a centre tap on
+vdd. The mixer switch gates connect to lo_p and lo_n with their own bias. Apply 10 uA to ibias and 1.60 V to
+vthr whenever vdig is up. Raise en to wake the LO. Ready rises once the differential amplitude at lo_p/lo_n
+has passed the trip amplitude (row trip below), and stays high until en falls. Set the code once for the wanted channel. Code 0 is
+the highest frequency; the frequency of every code at each corner is tabled below. The bank draws about
+14 uA from vdd while the LO is enabled, for the level that holds its on switches' plates above vss.
+
+You must hold en low until vdig is within its range, and for at least 100 ns after that. The ready register
+is cleared only while en is low, so a vdig ramp with en already high can leave ready set with no LO. vdd and
+the mixer bias may come up after en: ready then rises only once the LO has grown (order bench, ramps of 1 to
+20 ns up to 30 ns after en). A sleep of 5 ns or more between two bursts clears ready.
+
+The ready threshold follows vthr: the rows trip and trip_vthr_range below give the trip amplitude at 1.60 V
+and at either end of vthr's range.
