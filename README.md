@@ -95,6 +95,11 @@ The trip bench ramps the amplitude slowly to read the trip point itself.
 
 ![Start-up and ready at tt](doc/wake_tt.png)
 
+`make crossings` on c89335a ran gneg, wake, trip and trim once at the nine crossings of the specification's
+ranges that the locked corners leave out, and the wake bench with ibias at 8 and 12 uA (doc/crossings.md).
+Every row held except the settled amplitude at ff, 0 C, vdd 0.65 V with passives low (390 mV against 400;
+listed in signoff/pending) and, with ibias 20 % low, at ss_0c (359 mV: the amplitude follows ibias).
+
 ## Ports and use
 
 The datasheet (`doc/datasheet.md`) is the user guide: its pins, how to power up, wake and tune the LO, every

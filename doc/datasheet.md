@@ -41,6 +41,10 @@ is cleared only while en is low, so a vdig ramp with en already high can leave r
 the mixer bias may come up after en: ready then rises only once the LO has grown (order bench, ramps of 1 to
 20 ns up to 30 ns after en). A sleep of 5 ns or more between two bursts clears ready.
 
+The amplitude follows ibias, because the pair's average current is held at a multiple of it: with ibias 20 %
+low (8 uA) the settled amplitude at ss_0c fell to 359 mV, under the 400 mV row, and with 12 uA it rose
+(doc/crossings.md). Keep ibias at its stated 10 uA.
+
 The ready threshold follows vthr: the rows trip and trip_vthr_range below give the trip amplitude at 1.60 V
 and at either end of vthr's range.
 
@@ -167,4 +171,4 @@ From signoff/pending when this file was written:
 - `quadrature`: the quadrature version, which the specification places after this release, is not built
 - `bank_coverage`: the architecture's bank budget is missed on the extracted core: trim bench f(0) = 2.491 GHz at ss_70c against 2.52, f(15) = 2.387 GHz at ff_0c against 2.38, largest step 1.475 % at ss_0c (budget 1.5 %), in the clean-clone CI run of 4c374fa; the trim and monotonic rows are met at every corner
 - `trip_sigma`: the architecture's trip-spread target (sigma at most 12 mV) is missed with the common-mode-matched detector: 13.9 mV at tt, 14.1 mV at ss_0c and 14.4 mV at ff_70c over 20 samples each (clean-clone CI run of 4c374fa); the trip rows (at least 360 mV) are met
-- `crossings_record`: make crossings recorded gneg and wake at the nine crossing corners on 8e2cc06 (every row met); its trip and trim runs there and the wake runs with ibias at 8 and 12 uA were stopped for time and are not recorded on the final netlists
+- `crossing_ff_0c_065`: at the crossing ff, 0 C, vdd 0.65 V, vdig 1.6 V, passives low (make crossings on c89335a, doc/crossings.md) the settled amplitude at the mixer gates is 390 mV against 400 (rows amplitude and function, code 15); it was 450 mV on 8e2cc06, before C_c went to 7 x 7 um and the bank's on plates were raised; the cause is not analysed and nothing is mended yet
