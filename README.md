@@ -130,8 +130,9 @@ packages are listed in `requirements.txt`.
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
 
 `.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone run of
-commit 4c374fa took 1744 s on 8 cores (the models configuration's rows 1491 s, its planted faults 176 s),
-against a budget of 30 minutes. The drawn blocks are simulated with their fingers merged, and decks that read
+commit 4c374fa took 1744 s on 8 cores (the models configuration's rows 1491 s, its planted faults 176 s), and
+that of 10fe6c8, with the same circuits and benches, 1892 s (1613 s and 205 s), against a budget of 30
+minutes (1800 s): the budget is not met reliably, and the item stands in signoff/pending. The drawn blocks are simulated with their fingers merged, and decks that read
 no frequency use 20 ps steps; the trip bench (75 runs) and the wake bench (30 runs) take most of the time.
 
 ## Repository

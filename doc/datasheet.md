@@ -166,9 +166,10 @@ Layout of the pair, bank and header (`make pictures`):
 From signoff/pending when this file was written:
 
 - `tahr_kindle:spec:device_voltage`: 1.950005 V at ff_0c and ff_70c, code 15, against 1.95: with the bank's redesign (switch gates driven inside the bank, on units' plates at x, switches in their own p-well) the switches stay within 1.933 V while the LO runs, but asleep and at the wake edge each switch gate sits at vdig over its well at vss, and the bench's vdig kicks 5 uV above 1.95 V at the wake edge; the fix (the well resting high while asleep, as x does) is not built
-- `tahr_kindle:faults:cc_own_drain`: listed miss: the patch returns a C_c to its own drain in the schematic of tk_pair, which the models configuration now simulates from its layout, so the planted slip no longer reaches the simulated netlist and the gneg decks cannot probe the pair's unlabelled gate under it; the circuit fault must move into an undrawn block or into the pair's layout
+- `tahr_kindle:faults:cc_own_drain`: listed miss: the patch returns a C_c to its own drain in the schematic of tk_pair only, and the models configuration simulates the pair from its layout's extraction, which then no longer matches the patched schematic, so the slip never reaches a simulated netlist (10 of 10 gneg runs gave no value); the planted fault cc_oversized, a C_c size made alike in schematic and layout, reaches the extracted netlist and is caught by bias_step_decay
 - `wakeup_search`: the wake-up search of the coarse code, which the specification places after this release, is not built
 - `quadrature`: the quadrature version, which the specification places after this release, is not built
 - `bank_coverage`: the architecture's bank budget is missed on the extracted core: trim bench f(0) = 2.491 GHz at ss_70c against 2.52, f(15) = 2.387 GHz at ff_0c against 2.38, largest step 1.475 % at ss_0c (budget 1.5 %), in the clean-clone CI run of 4c374fa; the trim and monotonic rows are met at every corner
 - `trip_sigma`: the architecture's trip-spread target (sigma at most 12 mV) is missed with the common-mode-matched detector: 13.9 mV at tt, 14.1 mV at ss_0c and 14.4 mV at ff_70c over 20 samples each (clean-clone CI run of 4c374fa); the trip rows (at least 360 mV) are met
 - `crossing_ff_0c_065`: at the crossing ff, 0 C, vdd 0.65 V, vdig 1.6 V, passives low (make crossings on c89335a, doc/crossings.md) the settled amplitude at the mixer gates is 390 mV against 400 (rows amplitude and function, code 15); it was 450 mV on 8e2cc06, before C_c went to 7 x 7 um and the bank's on plates were raised; the cause is not analysed and nothing is mended yet
+- `ci_time`: two clean-clone .ci/run runs on 8 cores took 1744 s (4c374fa) and 1892 s (10fe6c8), against the 30-minute budget of 1800 s: the second is over it. The trip bench (75 runs, about 58 s each) and the wake bench (30 runs) take most of the models configuration's time; a coarser step in the trip deck (25 ps read the trip 0.4 % lower at ff_70c in one scratch run) or fewer of its own rows' samples are not chosen yet

@@ -12,9 +12,9 @@ benches are in `benches/`.
 | R2 DC seed seeds nothing | The wake seed is a source in series with the tank_n coil half that is 0 V in the operating point and steps to 0.1 mV when the gates reach the start-up bias, which the deck finds by bisecting a probe copy's bias with .op and .ac. The null bench runs the same start with the seed at 0 (row null_seed); on the extracted core it holds only because the drawn pair and bank extract mirror-symmetric. | partly open: the comparison of the seeded growth with tau from gneg comes with the model |
 | R3 bank coverage forces large steps | The trim bench prints the frequency of every code and the largest step at every corner (rows trim and monotonic), on the extracted core. | open: the bank budget f(0) >= 2.52 GHz and f(15) <= 2.38 GHz is missed by about 0.5 % (signoff/pending, bank_coverage); the trim and monotonic rows are met |
 | R4 sizing leaves out the coupling divider | gneg prints alpha and the ratio at boost and run (row gneg_margin); `tests/test_gmid.py` compares the tables' alpha with an .ac run. | closed on the extracted core |
-| R5 ready rows cannot see the trip point | The trip bench ramps the amplitude at lo_p/lo_n slower than the chain and reads it where ready rises (rows trip at every corner, trip_mismatch over 20 samples at tt, trip_mismatch_corners over 20 samples at ss_0c and ff_70c). | closed; the detector chain is not drawn |
+| R5 ready rows cannot see the trip point | The trip bench ramps the amplitude at lo_p/lo_n at 0.35 mV/ns and reads it where ready rises (the chain's lag adds about 7 mV: a ramp twice as fast read 7 mV higher) (rows trip at every corner, trip_mismatch over 20 samples at tt, trip_mismatch_corners over 20 samples at ss_0c and ff_70c). | closed; the detector chain is not drawn |
 | R6 re-wake from a stale envelope | In sleep env is tied to ref and the comparator output is clamped low, and the clamp engages at once. The rewake bench re-wakes after sleeps of 5, 10, 20 and 50 ns at every corner; the order bench runs vdd rising after en. | closed on the extracted core |
-| R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the extracted core; the model's ramp comes with the model |
+| R7 bias ramp slew-limited | The boost current is 110 uA from a vdig mirror. The wake bench prints start_cond_ns, the time from en to the gates reaching the start-up bias. | closed on the extracted core; the model takes the gates' ramp from its gate-charge block run (model/) |
 | R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the extracted core |
 | R9 CI time | One transient a corner for trim, one short burst for wake, 5 ps only in trim. `.ci/run` prints its own time. | see F6 |
 | S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
@@ -23,4 +23,4 @@ benches are in `benches/`.
 | F3 sleep clamp as slow to engage as to release | A diode from sleep engages the clamp at once. The rewake bench runs sleeps of 5 to 50 ns at every corner (rewake_5ns to rewake_50ns); the trip bench's re-wake ready level and idle comparator peak are max rows (trip_ready_low, trip_idle_cmp). | closed on the extracted core |
 | F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). The bank drives each switch gate from inside over a raised channel level and the switches' own p-well; the bench reads each switch gate against its nodes, its well and its driver's low level. | open: 1.950005 V at ff_0c and ff_70c, code 15, the switch gate at vdig over its well at vss at the wake edge; within 1.933 V while the LO runs (signoff/pending) |
 | F5 trim bench's load | The trim bench instantiates the whole top level. | closed on the extracted core |
-| F6 CI time | Decks save only what they read; one-burst wake; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; a shorter trip deck. | see the README for the time of the last clean-clone CI run |
+| F6 CI time | Decks save only what they read; one-burst wake; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; a shorter trip deck. | open: clean-clone runs took 1744 s and 1892 s against 1800 s (signoff/pending, ci_time) |
