@@ -172,12 +172,17 @@ def run_deck(run, text):
     return values
 
 
-def read_marks(path):
-    """The `@@ name value` lines of a log as a dict of floats."""
+def read_text(path):
+    """A run's text file, or a BlockError that names it."""
     try:
-        text = Path(path).read_text(errors="replace")
+        return Path(path).read_text(errors="replace")
     except OSError as error:
         raise BlockError(f"cannot read {path}: {error}") from error
+
+
+def read_marks(path):
+    """The `@@ name value` lines of a log as a dict of floats."""
+    text = read_text(path)
     values = {}
     for line in text.splitlines():
         words = line.strip().strip('"').split()
@@ -452,10 +457,7 @@ def wake_deck(header, netlist, code):
 
 def read_noise(path):
     """`print all` of one noise1 plot at one frequency: {vector: density}."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)

@@ -44,12 +44,13 @@ def fmt(x):
 
 def merge(lines):
     """Return the netlist lines with parallel fingers merged, and a count of devices before and after."""
-    out, groups, before = [], OrderedDict(), 0
+    out, groups, before, after = [], OrderedDict(), 0, 0
     for line in lines:
         tok = line.split()
         if not tok or tok[0][0] not in "Xx" or len(tok) < 6 or not tok[5].startswith(MOS):
             if tok and tok[0].lower() == ".ends":
                 out.extend(flush(groups))
+                after += len(groups)
                 groups = OrderedDict()
             out.append(line)
             continue
@@ -69,9 +70,7 @@ def merge(lines):
         for k in ("ad", "as", "pd", "ps"):
             grp[k] += p[k]
     out.extend(flush(groups))
-    after = sum(1 for line in out if line.split() and line.split()[0][0] in "Xx"
-                and len(line.split()) > 5 and line.split()[5].startswith(MOS))
-    return out, before, after
+    return out, before, after + len(groups)
 
 
 def flush(groups):
