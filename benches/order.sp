@@ -38,6 +38,9 @@ Vmix mix_s 0 PWL(0 {0.45*(1-mix_late)} {t_en+30n} {0.45*(1-mix_late)} {t_en+31n}
 
 .control
 save v(lo_p) v(lo_n) v(ready)
+* the run also stops once ready is up: nothing after it is read
+let ready_up = 1.8*half_vdig
+stop when v(ready) > $&ready_up
 tran 20p $&t_stop 0 20p
 
 * ready after vdd is up, and the amplitude over the cycle before it

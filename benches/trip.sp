@@ -4,8 +4,8 @@
 VVDIG vdig_src 0 {vdig}
 RVDIG vdig_src vdig 1
 
-* enable: wake at 0, sleep at 600 ns, wake again at 700 ns with no amplitude
-VEN en_src 0 PWL(0 0 100p {vdig} 600n {vdig} 600.1n 0 700n 0 700.1n {vdig})
+* enable: wake at 0; the idle bench runs the sleep and the re-wake
+VEN en_src 0 PWL(0 0 100p {vdig})
 REN en_src en 1k
 
 * bias reference, a copy of the pair's replica diode
@@ -20,10 +20,10 @@ RTHR vthr_src vthr 10k
 
 * lo drive: each side through 200 fF like the pair's output cap
 * source amplitude per side: none to 60 ns, 230 mV at 110 ns (about 340 mV at the gates),
-* then 0.24 mV/ns (0.35 mV/ns at the gates) to 346 mV (about 510 mV) at 600 ns, then off
+* then 0.24 mV/ns (0.35 mV/ns at the gates) to 346 mV (about 510 mV) at 600 ns
 * The chain lags the ramp a little: at ss_0c the ramp at twice this rate read 7 mV higher and at four
 * times 16 mV higher (scratch runs of this deck), so the printed trip stands about 7 mV above a static one.
-BAMP amp 0 V = time < 60n ? 0 : time < 110n ? 0.23*(time-60n)/50n : time < 600n ? 0.23+0.13*(time-110n)/550n : 0
+BAMP amp 0 V = time < 60n ? 0 : time < 110n ? 0.23*(time-60n)/50n : 0.23+0.13*(time-110n)/550n
 BSP drive_p 0 V = 0.45 + v(amp)*sin(2*pi*2.45e9*time)
 BSN drive_n 0 V = 0.45 - v(amp)*sin(2*pi*2.45e9*time)
 CDP drive_p lo_p 200f
@@ -50,8 +50,12 @@ CLD ready 0 10f
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(ready) v(vaux) v(en) v(env) v(ref) v(cmp) i(VVDIG)
-tran 20p 800n 0 20p
+save v(lo_p) v(lo_n) v(ready)
+* The run stops once ready is up: nothing after it is read. A ready that has not risen by 600 ns,
+* the top of the ramp, leaves t_ready unmeasured and the bench without its figure.
+let ready_up = 0.9*vdig_v
+stop when v(ready) > $&ready_up
+tran 20p 600n 0 20p
 
 * first rise of ready, and the amplitude over the cycle before it
 let lo_diff = v(lo_p) - v(lo_n)
@@ -62,26 +66,5 @@ meas tran lo_min MIN lo_diff FROM=$&t_from TO=$&t_ready
 let trip_mv = 1000*(lo_max - lo_min)/2
 let ready_ns = 1e9*t_ready
 print trip_mv ready_ns
-
-* ready and the comparator with no amplitude, first wake and re-wake
-meas tran idle_max MAX v(ready) FROM=0 TO=60n
-meas tran rewake_max MAX v(ready) FROM=700n TO=800n
-meas tran idle_cmp MAX v(cmp) FROM=0 TO=60n
-meas tran rewake_cmp MAX v(cmp) FROM=700n TO=800n
-let idle_ready_mv = 1000*idle_max
-let rewake_ready_mv = 1000*rewake_max
-let idle_cmp_mv = 500*(idle_cmp + rewake_cmp + abs(idle_cmp - rewake_cmp))
-print idle_ready_mv rewake_ready_mv idle_cmp_mv
-
-* auxiliary rail: rise, drop and current, awake with no amplitude
-let vaux_90 = 0.9*vdig_v
-meas tran t_aux WHEN v(vaux)=$&vaux_90 RISE=1
-meas tran t_en WHEN v(en)=$&half_vdig RISE=1
-meas tran vaux_awake AVG v(vaux) FROM=40n TO=60n
-meas tran idig_awake AVG i(VVDIG) FROM=40n TO=60n
-let vaux_rise_ns = 1e9*(t_aux - t_en)
-let header_drop_mv = 1000*(vdig_v - vaux_awake)
-let vdig_awake_ua = -1e6*idig_awake
-print vaux_rise_ns header_drop_mv vdig_awake_ua
 .endc
 .end

@@ -38,13 +38,21 @@ def burst_figures(time, columns, start, end, half):
                                                   "gates reaching the start-up condition") - start)
     figures["vaux_drop_mv"] = 1e3 * average(time, columns["v(vdig)"] - columns["vaux"],
                                             settled_at - POWER_SPAN, settled_at, "vaux drop")
+    figures.update(ready_figures(time, columns, start, end, half))
+    return figures
+
+
+def ready_figures(time, columns, start, end, half):
+    """Ready's first rise after en, and the amplitude at the mixer gates over the window before it;
+    none where ready does not rise before end."""
     rises = crossings(time, columns["v(ready)"], half)
     rises = rises[(rises >= start) & (rises <= end)]
-    if rises.size:
-        ready = float(rises[0])
-        figures["ready_ns"] = 1e9 * (ready - start)
-        figures["amp_at_ready_mv"] = 1e3 * amplitude(time, lo, ready, WINDOW, "amplitude at ready")
-    return figures
+    if not rises.size:
+        return {}
+    ready = float(rises[0])
+    return {"ready_ns": 1e9 * (ready - start),
+            "amp_at_ready_mv": 1e3 * amplitude(time, columns["lo"], ready, WINDOW,
+                                               "amplitude at ready")}
 
 
 def sleep_power(time, psupply, fall):
@@ -108,15 +116,23 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "wake.dat")
     try:
         time, columns = load_wrdata(path, ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot",
-                                           "psupply", "gates", "vcrit", "vaux"])
+                                           "psupply", "gates", "vcrit", "vaux", "mismatch"])
         half = columns["v(vdig)"][0] / 2
         starts = crossings(time, columns["v(en)"], half)
         falls = crossings(time, columns["v(en)"], half, rising=False)
-        if starts.size != 1 or falls.size != 1 or falls[0] < starts[0]:
-            raise MeasureError(f"expected one burst and a sleep, found {starts.size} rising and "
-                               f"{falls.size} falling edges of en")
-        figures = burst_figures(time, columns, float(starts[0]), float(falls[0]), half)
-        figures["sleep_nw"] = 1e9 * sleep_power(time, columns["psupply"], float(falls[0]))
+        if columns["mismatch"][0] > 0:
+            # a mismatch sample: the deck stops it once ready is up, before en falls
+            if starts.size != 1 or falls.size > 1:
+                raise MeasureError(f"expected one rise of en, found {starts.size} rising and "
+                                   f"{falls.size} falling edges")
+            end = float(falls[0]) if falls.size else float(time[-1])
+            figures = ready_figures(time, columns, float(starts[0]), end, half)
+        else:
+            if starts.size != 1 or falls.size != 1 or falls[0] < starts[0]:
+                raise MeasureError(f"expected one burst and a sleep, found {starts.size} rising "
+                                   f"and {falls.size} falling edges of en")
+            figures = burst_figures(time, columns, float(starts[0]), float(falls[0]), half)
+            figures["sleep_nw"] = 1e9 * sleep_power(time, columns["psupply"], float(falls[0]))
     except MeasureError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1

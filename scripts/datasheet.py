@@ -32,7 +32,7 @@ MEASURED_ON = {
     "wake": "extracted core", "null": "extracted core", "noref": "extracted core",
     "gneg": "extracted core", "trim": "extracted core", "order": "extracted core",
     "rewake": "extracted core", "stress": "extracted core", "step": "extracted core",
-    "trip": "detector chain (header extracted)",
+    "trip": "detector chain (header extracted)", "idle": "detector chain (header extracted)",
     "model": "model, from block runs on the extracted core",
     "logic": "RTL and the hand netlist's cells (Icarus)",
     "flow": "tk_ctrl routed by the stock flow",

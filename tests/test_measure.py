@@ -100,11 +100,14 @@ def test_load_rejects_missing_garbled_and_short(tmp_path):
         measure.load_wrdata(backwards, ["tank"])
 
 
-def synthetic_wake(path, tau, t_ready, amp, watts, asleep=3e-9):
-    """One burst of a growing sine and a sleep, with known figures, as the wake deck writes them."""
-    time = np.arange(0, 301e-9, 10e-12)
+def synthetic_wake(path, tau, t_ready, amp, watts, asleep=3e-9, sample=False, end=None):
+    """One burst of a growing sine and a sleep, with known figures, as the wake deck writes them;
+    a mismatch sample ends just after ready is up, as the deck stops it."""
     vdig = 1.8
-    start, stop = 1e-9, 201e-9
+    start, stop = 1e-9, 161e-9
+    if end is None:
+        end = start + t_ready + 0.2e-9 if sample else 261e-9
+    time = np.arange(0, end, 10e-12)
     on = (time >= start) & (time < stop)
     en = np.where(on, vdig, 0.0)
     envelope = amp * (1 - np.exp(-(time - start) / tau))
@@ -116,10 +119,11 @@ def synthetic_wake(path, tau, t_ready, amp, watts, asleep=3e-9):
     gates = np.where(on, 0.7 * (1 - np.exp(-(time - start) / 2e-9)), 0.0)
     vcrit = np.full_like(time, 0.6)
     vaux = np.where(on, vdig - 0.03, 0.0)
+    mismatch = np.full_like(time, 1.0 if sample else 0.0)
     columns = [time, tank, lo, ready, en, np.full_like(time, vdig), ptot, psupply, gates, vcrit,
-               vaux]
+               vaux, mismatch]
     write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates",
-                 "vcrit", "vaux"], np.array(columns).T)
+                 "vcrit", "vaux", "mismatch"], np.array(columns).T)
 
 
 def figures_of(capsys, path):
@@ -159,15 +163,30 @@ def test_wake_without_ready_prints_no_ready_figures(tmp_path, capsys):
     assert figures["t90_ns"] == pytest.approx(4 * np.log(10), abs=0.5)
 
 
+def test_wake_sample_stopped_at_ready_prints_the_ready_figures(tmp_path, capsys):
+    path = tmp_path / "wake.dat"
+    synthetic_wake(path, 4e-9, 25e-9, 0.5, 800e-6, sample=True)
+    figures = figures_of(capsys, path)
+    assert set(figures) == {"ready_ns", "amp_at_ready_mv"}
+    assert figures["ready_ns"] == pytest.approx(25, abs=0.1)
+    assert figures["amp_at_ready_mv"] == pytest.approx(800 * 0.5 * (1 - np.exp(-25 / 4)), rel=0.01)
+
+
+def test_wake_sample_without_ready_prints_no_figure(tmp_path, capsys):
+    path = tmp_path / "wake.dat"
+    synthetic_wake(path, 4e-9, 1e-6, 0.5, 800e-6, sample=True, end=261e-9)
+    assert figures_of(capsys, path) == {}
+
+
 def test_wake_without_a_sleep_fails(tmp_path, capsys):
     path = tmp_path / "wake.dat"
     time = np.arange(0, 200e-9, 10e-12)
     en = np.where(time > 1e-9, 1.8, 0.0)
     zero = np.zeros_like(time)
     write(path, ["time", "tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates",
-                 "vcrit", "vaux"],
+                 "vcrit", "vaux", "mismatch"],
           np.array([time, zero, zero, zero, en, np.full_like(time, 1.8), zero, zero, zero, zero,
-                    zero]).T)
+                    zero, zero]).T)
     assert wake_post.main(["wake_post", str(path)]) == 1
 
 
