@@ -40,10 +40,12 @@ XMBST legb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.1
 XSWB leg boost legb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSWE pgate bias_en leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vdig mirror, 1 : 5.5: 55 uA run, 110 uA boost into the sense fingers
+* vdig mirror, 1 : 6: 60 uA run, 120 uA boost into the sense fingers
+* 1 : 6 in place of 1 : 5.5: the settled amplitude follows the held current, and at ff, 0 C, vdd 0.65 V,
+* passives low it read 386 mV at 55 uA (wake bench, extracted core); 10 % more ibias gave 430 mV there
 * L=0.25: 45 fF on pgate, so the boost leg slews it in about 2 ns
 XMPD pgate pgate vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMPO bias pgate vdig vdig sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMPO bias pgate vdig vdig sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * boost from boost_b, minimum inverter
 XMIP boost boost_b vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

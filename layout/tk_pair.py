@@ -22,9 +22,9 @@ RNB_L = 2.0                # reference diode resistor body
 RES_W = 0.35
 MIRROR_W = 2.0             # XMREF, XMRUN, XMBST: two fingers of 2 um each
 MIRROR_L = 1.0
-PMIRROR_W = 2.0            # XMPD two fingers, XMPO eleven fingers
+PMIRROR_W = 2.0            # XMPD two fingers, XMPO twelve fingers
 PMIRROR_L = 0.25
-PMIRROR_FINGERS = (11, 2)
+PMIRROR_FINGERS = (12, 2)
 SWITCH_W = 1.0
 SWITCH_L = 0.15
 INVERTER_N_W = 0.5
@@ -353,7 +353,7 @@ box(MET2, bias_x1 - 0.3, -GATE_BUS[1], bias_x1 + 0.3, GATE_BUS[1])
 # n-well above the axis, the reference mirror and the nfet switches below it. Every signal leaves its
 # device on a met2 lane and meets its net on a met3 column east of the block.
 BLOCK_X = bias_x1 + 2.9
-RING_IN = (BLOCK_X + 0.3, BLOCK_X + 9.7)
+RING_IN = (BLOCK_X + 0.3, BLOCK_X + 10.4)
 P_RING_Y = (1.6, 9.0)
 N_RING_Y = (-14.3, -1.6)
 COLUMN_X = BLOCK_X + 1.0
@@ -405,7 +405,7 @@ box(MET1, ring_x, -0.4, RING_IN[0], 0.4)
 box(MET1, RING_IN[0] - TAP_W - 0.4, N_RING_Y[1], RING_IN[0] - TAP_W, 0.4)
 label(MET1, ring_x + 0.5, 0.0, "vss")
 
-# vdig mirror: XMPD's two fingers at the centre of XMPO's eleven, gates joined by a bar above
+# vdig mirror: XMPD's two fingers at the centre of XMPO's twelve, six a side, gates joined by a bar above
 P1_Y = 3.3
 p_fingers = sum(PMIRROR_FINGERS)
 strips, gates, p1_x1 = mos_row(COLUMN_X + 0.2, P1_Y, PMIRROR_W, PMIRROR_L, p_fingers, "p")

@@ -33,6 +33,18 @@ sizing uses the short-channel tables.
 about half of C_gg in weak inversion, which made alpha look larger than the .ac run showed. Fix: the gm/ID
 tables add it back, and a test compares the tables' alpha with an .ac run.
 
+**Settled amplitude under 400 mV at ff, 0 C, vdd 0.65 V, passives low.** The crossings run of c89335a read
+390 mV at the mixer gates (code 15), and `signoff sim` of the wake bench on the crossings configuration read
+386 mV (code 0) and 389 mV (code 15) on a78541e. The amplitude there is set by the held current, not by
+headroom: the same runs with ibias at 11 and 12 uA gave 430 and 471 mV at code 0, in proportion, while the
+tank and the coupling to the mixer gates (tank 527 mV, 0.73 of it at the gates with MIM low) were as at the
+locked fast corners. Since 8e2cc06 (450 mV there) the smaller C_c and the bank's on plates at x had taken
+some 60 mV off it. Fix: the vdig mirror at 1 : 6 in place of 1 : 5.5 (XMPO twelve fingers, six either side of
+XMPD), 60 uA run and 120 uA boost into the sense fingers. The crossing then reads 424 and 429 mV; over the
+locked corners `signoff sim` of wake, gneg, step and stress gave a settled amplitude of at least 497 mV
+(ss_70c, was 456), power 682 uW at tt (was 637), a gneg ratio of at least 2.75 (was 2.64), a decay ratio of
+at most 0.21 and the pair's largest device voltage 1.64 V (ff_0c).
+
 ## Bank
 
 **Unequal switch loading started the tank with no seed.** With one switch per bit, not mirrored, the bank
