@@ -16,7 +16,7 @@ REFERENCE_CORNERS = ["tt", "ss_0c", "ff_70c"]
 # benches with a code sweep run at code 15 alone; the reference cases run at locked corners
 RUNS = {
     "coded": (["gneg", "wake"], None, ["--at", "code=15"]),
-    "uncoded": (["trip", "idle", "trim"], None, []),
+    "uncoded": (["trip", "idle", "trim", "model"], None, []),
     "ibias": (["wake"], REFERENCE_CORNERS, ["--at", "code=15", "--at", "ibias_ua=8,12"]),
 }
 OUT = "build/crossings"
