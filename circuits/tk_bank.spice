@@ -47,20 +47,27 @@ XCX x vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=19
 * bit's plates bring down onto x at a code change lifts x by up to 0.3 V for some 10 ns; with the
 * well on x that moved every off unit's junctions and the trim bench's largest step rose from 1.48
 * to 1.53 % (ss_70c), while with its own divider the well stays put and the step reads 1.47 %.
-* 95 kOhm over 10.6 um: pw = 10 % of vdd (85 mV at ff), about 7 uA from vdd while awake. It sits
-* above x, because the on units' plates, coming down after a wake, hold the well some 40 mV under
-* its level for 20 to 30 ns through their junctions; the junctions then see at most about 60 mV
-* forward, far below conduction.
-* Asleep the well rests at vss, and after a wake it rises while the plates come down, so no
-* junction of the well is forward biased by more than that.
-* enable, 2 um as XEN
-XEW xt2 bias_en vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1WA xt2 r1wa vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 95 kOhm over 9.85 um plus XEW: pw = 9.7 % of vdd (63 mV at ss_70c, 82 mV at ff_0c), about 7 uA
+* from vdd while awake. XEW's few hundred ohms sit in the short leg, so R2W is 0.75 um shorter than
+* with the enable at the divider's head, which holds the well where it was at the slow corners: with
+* the well 4 mV higher f(0) read 0.3 MHz lower (trim bench, ss_70c). It sits above x, so the on
+* units' junctions see some 30 mV forward, far below conduction.
+* Asleep XEW opens R2W's foot and R1W holds the well at vdd with no current, as XPU holds x: an on
+* switch's gate, at vdig, then sees vdig - vdd against its bulk asleep and at the wake edge, not
+* vdig against a well at vss. After a wake the well comes down through R2W within some 10 ns, ahead
+* of the on units' plates, which follow x down through the u resistors over some 40 ns, so their
+* junctions are reverse biased while it falls. Asleep it rises through R1W alone, behind the
+* plates, which XPU and the u resistors lift first: over the re-wake bench's sleeps of 5 to 50 ns
+* (ff_0c) the junctions see at most 30 mV forward. With a pull-up in the manner of XPU (8 um lvt)
+* the well rose ahead of the plates and their junctions saw 0.54 V forward for some 9 ns a sleep.
+XR1WA vdd r1wa vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WB r1wa r1wb vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WC r1wb r1wc vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WD r1wc r1wd vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WE r1wd pw vss sky130_fd_pr__res_high_po w=0.35 l=20
-XR2W pw vss vss sky130_fd_pr__res_high_po w=0.35 l=10.6
+XR2W pw ws vss sky130_fd_pr__res_high_po w=0.35 l=9.85
+* enable, 2 um as XEN: a few hundred ohms, small beside R2W
+XEW ws bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0
 XCP0_0 a0 tank_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82

@@ -118,8 +118,8 @@ finding on the current netlists is kept in doc/review.md.
        stays slow. Without it, with the final detector at ff_70c, a 5 ns sleep left the comparator output
        high into the next wake, and after the next 10 ns sleep ready rose 0.6 ns after en with 3.3 mV at the
        gates.
-     - rewake at every corner (rewake_5ns to rewake_50ns); trip bench's re-wake ready level and idle
-       comparator peak as max rows (trip_ready_low, trip_idle_cmp)
+     - rewake at every corner (rewake_5ns to rewake_50ns); the idle bench's re-wake ready level, after a
+       sleep that follows a ready, and its idle comparator peak as max rows (trip_ready_low, trip_idle_cmp)
    * - F4
      - At boost amplitude with vthr at 1.65 V the detector follower gates reach about 2.0 V against vss,
        over the 1.8 V devices' rating. No row checked device voltages.
@@ -128,8 +128,9 @@ finding on the current netlists is kept in doc/review.md.
        units below vthr. The bank's on switches reached 1.97 V (vdig on the gate, the switch nodes dipping
        below vss with the tank's common-mode ripple): each switch gate is now driven inside the bank, an on
        unit's plates sit at about 6 % of vdd while the LO is enabled, and the switches have their own
-       p-well. They stay within 1.933 V while the LO runs; at the wake edge a gate at vdig over its well at
-       vss reads 1.950005 V, still open.
+       p-well. They stayed within 1.933 V while the LO ran, but at the wake edge a gate at vdig over its
+       well at vss read 1.950005 V; the well now rests at vdd while asleep (its divider's enable at the
+       foot), and the stress bench reads 1.910 V at ff_0c, code 15.
      - stress at ff_0c and ff_70c, codes 0 and 15 (device_voltage)
    * - F5
      - The trim bench left out the detector's coupling on the mixer side of C_o, about -0.25 % in frequency
@@ -145,9 +146,11 @@ finding on the current netlists is kept in doc/review.md.
        every drawn finger is a device.
      - medium
      - Every deck saves only the nodes it reads; the wake bench runs one burst and a sleep (301 ns in place
-       of 551 ns), its start-up probe has quiet supplies of its own so its devices are bypassed, and the
-       trip bench ends at 800 ns. The drawn blocks are simulated from Magic's extraction with the parallel
-       fingers of each device merged into one (every wiring capacitor kept), and decks that read no
-       frequency use 20 ps steps: a wake run fell from 208 s to 40 s with its figures within 0.6 %.
+       of 551 ns, then 261 ns with the burst ending at 160 ns), its start-up probe has quiet supplies of
+       its own so its devices are bypassed, and the trip and order runs, and the wake bench's mismatch
+       samples, stop once ready is up; the idle and re-wake checks have a short bench of their own. The
+       drawn blocks are simulated from Magic's extraction with the parallel fingers of each device merged
+       into one (every wiring capacitor kept), and decks that read no frequency use 20 ps steps: a wake
+       run fell from 208 s to 40 s with its figures within 0.6 %.
      - .ci/run prints its time; the figure is in the README
 

@@ -101,8 +101,9 @@ XEN_X, XEN_Y = -19.2, -88.5
 XPU_X, XPU_Y = -18.7, -98.0
 XEN_VSS_X = -19.6               # XEN's source line down to the vss rail
 XEW_X, XEW_Y = 15.6, -100.5
+VSS_RIGHT = 17.5               # the vss rail ends past XEW's tap, so R1W's head meets vdd as R1's does
 PW_UP_X = 20.8                  # pw climbs in met4 to the well divider's tap
-R2W_LENGTH = 10.6               # the well divider's lower resistor, as in the schematic
+R2W_LENGTH = 9.85               # the well divider's lower resistor, as in the schematic
 CX_BOX = (15.0, -96.0, 4.2, 19.0)  # x's MIM, left of the well divider, 8 um clear of the b resistors
 
 
@@ -383,7 +384,7 @@ def drivers(cell):
     nfet share one diffusion (vdd, u, x, g); the two pfets sit above in the vdig well.
     """
     # rails: vss, vdd and vdig as before, x below them; vdd and x run on to the generator
-    rect(cell, M1, XEN_VSS_X - 0.25, VSS_Y - 0.3, -GEN_R1_X[0] + 0.8, VSS_Y + 0.3)
+    rect(cell, M1, XEN_VSS_X - 0.25, VSS_Y - 0.3, VSS_RIGHT, VSS_Y + 0.3)
     rect(cell, M1, -14.0, VDIG_Y - 0.3, 14.0, VDIG_Y + 0.3)
     rect(cell, M1, GEN_R1_X[0] - 0.25, VDD_Y - 0.3, -GEN_R1_X[0] + 0.8, VDD_Y + 0.3)
     rect(cell, M1, GEN_X_LINE - 0.3, X_Y - 0.3, CX_BOX[0] + 0.5, X_Y + 0.3)
@@ -544,7 +545,8 @@ def generator(cell):
 
 
 def well_divider(cell):
-    """pw: XEW from vdd while awake, R1W (five 20 um segments, the mirror of R1) and R2W to vss."""
+    """pw: R1W (five 20 um segments, the mirror of R1) from vdd over R2W and XEW to vss; XEW opens
+    R2W's foot while asleep, so R1W holds the well at vdd as XPU holds x."""
     xs = [-x for x in GEN_R1_X]
     bottom = GEN_TOP
     for x in xs + [-GEN_R2_X]:
@@ -555,33 +557,32 @@ def well_divider(cell):
     end = 2.16
     top_end = (GEN_TOP - end, GEN_TOP)
     low_end = (bottom, bottom + end)
-    # xt2 at A's foot, A-B at the head, B-C at the foot, C-D head, D-E foot, E's head with R2W's
+    # vdd at A's foot, A-B at the head, B-C at the foot, C-D head, D-E foot, E's head with R2W's
     # head is pw
     pairs = [(0, 1, top_end), (1, 2, low_end), (2, 3, top_end), (3, 4, low_end)]
     for i, j, (y0, y1) in pairs:
         rect(cell, M1, xs[j] - 0.25, y0, xs[i] + 0.25, y1)
     rect(cell, M1, xs[4] - 0.25, top_end[0], -GEN_R2_X + 0.25, top_end[1])
-    # R2W's foot down to the vss rail
-    r2_foot = GEN_TOP - 2 * end - R2W_LENGTH
-    box(cell, VIA1, -GEN_R2_X, r2_foot + 0.3, 0.15, 0.15)
-    rect(cell, M2, -GEN_R2_X - 0.15, VSS_Y - 0.25, -GEN_R2_X + 0.15, r2_foot + 0.55)
-    box(cell, VIA1, -GEN_R2_X, VSS_Y, 0.15, 0.15)
+    rect(cell, M1, xs[0] - 0.25, VDD_Y - 0.3, xs[0] + 0.25, bottom + end)
     # pw up from its route to the head bridge
     rect(cell, M4, PW_UP_X - 0.25, PW_ROUTE_Y - 0.25, PW_UP_X + 0.25, GEN_TOP - 1.0)
     stack(cell, PW_UP_X, GEN_TOP - 1.0, 1, 4)
 
-    # XEW: drain on vdd, source along the foot of the resistors to A's foot, gate from bias_en's
-    # route, a p-tap beside it down to the vss rail
+    # XEW: source on the vss rail with a p-tap beside it, drain along the foot of the resistors to
+    # R2W's foot (ws), which comes down in met2; gate from bias_en's route
     ew, ew_gate = mos(cell, XEW_X, XEW_Y, 2.0, 0.15, 1, "n")
     for s in ew:
         rect(cell, LI, s - 0.085, XEW_Y - 0.05, s + 0.085, XEW_Y + 2.05)
-    rect(cell, LI, ew[0] - 0.085, VDD_Y - 0.165, ew[0] + 0.085, XEW_Y)
-    box(cell, MCON, ew[0], VDD_Y, 0.17, 0.17)
+    rect(cell, LI, ew[0] - 0.085, VSS_Y - 0.165, ew[0] + 0.085, XEW_Y)
+    box(cell, MCON, ew[0], VSS_Y, 0.17, 0.17)
     route_y = bottom - 0.8
     box(cell, MCON, ew[1], XEW_Y + 0.3, 0.17, 0.17)
     rect(cell, M1, ew[1] - 0.2, route_y - 0.2, ew[1] + 0.2, XEW_Y + 0.5)
-    rect(cell, M1, ew[1] - 0.2, route_y - 0.2, xs[0] + 0.25, route_y + 0.2)
-    rect(cell, M1, xs[0] - 0.25, route_y - 0.2, xs[0] + 0.25, bottom + end)
+    rect(cell, M1, ew[1] - 0.2, route_y - 0.2, -GEN_R2_X + 0.25, route_y + 0.2)
+    r2_foot = GEN_TOP - 2 * end - R2W_LENGTH
+    box(cell, VIA1, -GEN_R2_X, r2_foot + 0.3, 0.15, 0.15)
+    rect(cell, M2, -GEN_R2_X - 0.15, route_y - 0.25, -GEN_R2_X + 0.15, r2_foot + 0.55)
+    box(cell, VIA1, -GEN_R2_X, route_y, 0.15, 0.15)
     tap(cell, ew[1] + 0.6, VSS_Y - 0.2, ew[1] + 1.0, XEW_Y + 1.1, "p")
     box(cell, MCON, ew[1] + 0.8, VSS_Y, 0.17, 0.17)
     rect(cell, POLY, ew_gate[0] - 0.075, XEW_Y + 2.0, ew_gate[0] + 0.075, XEW_Y + 2.6)

@@ -353,6 +353,26 @@ On the extracted core the stress bench now reads bank_v 1.9505 V at ff_0c and ff
 bank node gives, once the LO swings (8 to 60 ns): gate to switch node 1.895 V, gate to well 1.933 V, drain to
 source 19 mV, the gate drivers 1.906 V; asleep and at the wake edge the gate sits at vdig over a well at vss,
 1.950 V (1.95001 V at the wake edge), as any vdig logic input does.
-The stress bench then still counted the code pin against vss as the switch's gate (1.9505 V: the pin's 1.95 V drive plus 0.46 mV kicked through the code inverter and MD when bias_en rises). The pin now reaches only those two minimum gates, so the bench reads each switch's own gate against its nodes, its well and x. It then reads 1.950005 V at ff_0c and ff_70c, code 15 (`signoff sim` of the stress bench, commit 4c374fa): the switch gate at vdig over its well at vss at the wake edge, before the well's divider has lifted it. Still open (signoff/pending); the remedy is a well that rests high while asleep, as x does.
+The stress bench then still counted the code pin against vss as the switch's gate (1.9505 V: the pin's 1.95 V drive plus 0.46 mV kicked through the code inverter and MD when bias_en rises). The pin now reaches only those two minimum gates, so the bench reads each switch's own gate against its nodes, its well and x. It then reads 1.950005 V at ff_0c and ff_70c, code 15 (`signoff sim` of the stress bench, commit 4c374fa): the switch gate at vdig over its well at vss at the wake edge, before the well's divider has lifted it. The well now rests high while asleep (next entry).
 The enable devices of the two dividers have bias_en, a vdig logic net, on their gates; it reaches 1.97 V against
 vss when ready rises (ff_0c), as it does at the pair's own bias switches.
+
+**Switch gate over a well at vss at the wake edge.** With the well's enable at the head of its divider, R2W
+held pw at vss while asleep, so an on switch's gate, at vdig, met a well at vss at the wake edge: the stress bench
+read 1.950005 V at ff_0c and ff_70c, code 15 (vdig's kick at the bias_en edge, the well 3 mV under vss at 3 ns).
+Fix: XEW moved to R2W's foot and R1W's head on vdd, as x's divider is drawn. Asleep the foot is open and R1W
+holds the well at vdd with no current, so the on gate sees vdig - vdd against its bulk. After a wake the well
+falls within some 10 ns, ahead of the on units' plates (some 40 ns behind x), so their junctions are reverse biased
+while it falls; asleep it rises through R1W behind them. The deep n-well is tied to pw through its ring, so it
+stays on pw, and pw never falls below 35 mV. A first trial with an 8 um lvt pfet from vdd to pw gated by bias_en,
+as XPU does for x, lifted the well ahead of the plates at every sleep: in a scratch copy of the re-wake bench
+(ff_0c, every bank node saved) the on units' junctions saw 0.54 V forward for some 9 ns a sleep, against at most
+30 mV with R1W alone. XEW's few hundred ohms now sit in the short leg, which lifted the well 4 mV at ss_70c, and
+f(0) read 0.3 MHz lower in the trim bench; R2W is 9.85 um in place of 10.6 um, which puts the settled well back
+within 0.2 mV at the slow corners (9.7 % of vdd). f(0) then reads 2.4912 GHz against 2.4914 at ss_70c: it is read
+37.5 to 45 ns after enable, while the well, now coming down from vdd, is still 1.5 mV above where it was. The
+stress bench reads 1.9076 V at ff_0c and 1.9042 V at ff_70c, code 15, set by the gate drivers' nfets (gate line at
+vdig over x) at the end of the run; the gate against its well reaches 1.900 V. The wake bench's sleep_nw, read 50
+to 100 ns after en falls, rises at code 0 (374 to 543 nW at tt, 590 to 735 nW at ss_70c) while the well is still
+recharging through R1W (some 30 ns), and falls at code 15; the energy over the whole 100 ns sleep is unchanged at
+code 0 and 11 % lower at code 15.
