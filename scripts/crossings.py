@@ -66,7 +66,9 @@ def write_doc(corners, rows, values, made_at, failed=()):
             row = rows.get(row_name)
             if row is None:
                 continue
-            here = [r for r in records if r["where"].split()[0] == name]
+            # a row that sets vdd and vdig itself does not run at the crossing's supplies
+            here = [r for r in records if r["where"].split()[0] == name
+                    and "vdd=" not in r["where"] and "vdig=" not in r["where"]]
             for record in here:
                 case = record["where"].split(" ", 1)[1] if " " in record["where"] else ""
                 status = "met" if met(row, record["value"]) else "missed"
@@ -76,11 +78,13 @@ def write_doc(corners, rows, values, made_at, failed=()):
                     missed.append(f"{name} {row_name}")
                 lines.append(f"| {name} {case} | {describe(corner)} | {row_name} | {limit_text(row)} | "
                              f"{record['value']:.4g} | {record['unit']} | {record['netlist']} | {status} |")
-    lines += ["", f"Missed: {', '.join(missed) if missed else 'none'}."]
+    lines += ["", f"Missed: {', '.join(missed) if missed else 'none'}.",
+              "Left out: the runs of rows that set vdd and vdig themselves (amplitude_fast_low_rail), "
+              "which do not run at the crossing's supplies."]
     for run in failed:
         benches, where, extra = RUNS[run]
-        lines.append(f"Not recorded: the {run} runs ({' '.join(benches)} {' '.join(extra)}) failed or "
-                     "were stopped before they finished, so their rows are absent above.")
+        lines.append(f"Not recorded: the {run} runs ({' '.join(benches)} {' '.join(extra)}) wrote no "
+                     "values, so their rows are absent above.")
     lines.append("")
     with open(DOC, "w") as handle:
         handle.write("\n".join(lines))
@@ -91,6 +95,7 @@ def main():
     added = corners_of(CONFIG)
     crossing = [corner["name"] for corner in added]
     corners = added + corners_of(LIMITS)
+    made_at = commit()
     values, failed = {}, []
     for run, (benches, where, extra) in RUNS.items():
         names = ",".join(where or crossing)
@@ -100,14 +105,15 @@ def main():
                    *extra, "--out", out, "-j", os.environ.get("JOBS", str(os.cpu_count()))]
         result = subprocess.run(command)
         values_path = os.path.join(out, "spec", "values.csv")
-        if result.returncode != 0 or not os.path.exists(values_path):
+        if result.returncode != 0:
+            # a missed row also ends signoff sim with 1; the values it wrote are still recorded
             print(f"crossings: signoff sim of {run} exited {result.returncode}", file=sys.stderr)
+        if not os.path.exists(values_path):
             failed.append(run)
-            if not os.path.exists(values_path):
-                continue
+            continue
         for row, records in load_values(values_path).items():
             values.setdefault(row, []).extend(records)
-    missed = write_doc(corners, load_rows("signoff/tahr_kindle.toml"), values, commit(), failed)
+    missed = write_doc(corners, load_rows("signoff/tahr_kindle.toml"), values, made_at, failed)
     print(f"crossings: wrote {DOC}, {len(missed)} missed, failed runs: {failed or 'none'}")
     return 1 if failed else 0
 

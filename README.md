@@ -56,8 +56,8 @@ block alone.
 
 | block | area | wiring | matching | own row |
 |---|---|---|---|---|
-| tk_pair | 1407 um2 | 137 fF | pair and sense fingers in one row with dummies at both ends, in an order that a half turn maps onto itself with the two halves exchanged (the pair's centroids lie 0.16 um either side of the sense fingers); C_c, C_o and R_b mirrored about the row's axis; tank_p and tank_n leave on met3 at opposite edges | negative conductance at boost over a fixed 0.80 mS, at least 2 |
-| tk_bank | 9172 um2 | 637 fF | 15 unit MIMs a side on mirrored met3 tank sheets, bits interleaved 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 so each bit is centred; switches on the axis in their own p-well, symmetric under a half turn, code lines as mirrored pairs; the plate-level and well dividers beside them | loss at code 15 at most 0.10 mS; no capacitance reversal over 20 mismatch samples |
+| tk_pair | 1427 um2 | 139 fF | pair and sense fingers in one row with dummies at both ends, in an order that a half turn maps onto itself with the two halves exchanged (the pair's centroids lie 0.16 um either side of the sense fingers); C_c, C_o and R_b mirrored about the row's axis; tank_p and tank_n leave on met3 at opposite edges | negative conductance at boost over a fixed 0.80 mS, at least 2 |
+| tk_bank | 9172 um2 | 638 fF | 15 unit MIMs a side on mirrored met3 tank sheets, bits interleaved 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 so each bit is centred; switches on the axis in their own p-well, symmetric under a half turn, code lines as mirrored pairs; the plate-level and well dividers beside them, each with its enable at the foot so that both rest at vdd while asleep | loss at code 15 at most 0.10 mS; no capacitance reversal over 20 mismatch samples |
 | tk_header | 20.8 um2 | 4.4 fF | the pfet in four fingers with its n-well tap | drop at 30 uA at most 50 mV; sleep leakage at most 100 nA |
 
 Every capacitor that the extraction puts on a p-side net of the pair or the bank equals its mirror within
@@ -152,10 +152,10 @@ no frequency use 20 ps steps; the trip bench (75 runs) and the wake bench (30 ru
 
 ## Not built yet
 
-The wake-up search of the coarse code and the quadrature version come after this release. Still open on the
-extracted core, each listed in `signoff/pending` with its figure: the bank switches' gate against their well
-at the wake edge (1.950005 V against 1.95 V at the fast corners), the bank's coverage budget (about 0.5 %
-short at ss and ff) and the trip spread (about 14 mV against a 12 mV target). The planted circuit fault
-cc_own_drain patches only the pair's schematic, which is simulated from its layout, so it no longer reaches
-the simulated netlist and stays a listed miss; cc_oversized, a sizing slip made alike in the pair's schematic
-and layout, is caught by the bias-step row.
+The wake-up search of the coarse code and the quadrature version come after this release. Two budgets of
+the architecture are missed on the extracted core after three recorded attempts each, and stand in
+`signoff/pending` with their best figures: the bank's coverage (about 0.5 % short at ss and ff) and the trip
+spread (about 14 mV against a 12 mV target). The planted circuit fault cc_own_drain patches only the pair's
+schematic, which the models configuration simulates from its layout, so it never reaches the simulated
+netlist and stays a listed miss there; the same patch is caught by LVS in the pair's own configuration, and
+cc_oversized, a sizing slip made alike in the pair's schematic and layout, is caught by the bias-step row.
