@@ -37,8 +37,9 @@ def describe(corner):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
+    # the record this script writes does not count: it is rewritten from the runs
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":(exclude){DOC}"], capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit"
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
