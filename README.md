@@ -95,10 +95,14 @@ The trip bench ramps the amplitude slowly to read the trip point itself.
 
 ![Start-up and ready at tt](doc/wake_tt.png)
 
-`make crossings` on c89335a ran gneg, wake, trip and trim once at the nine crossings of the specification's
-ranges that the locked corners leave out, and the wake bench with ibias at 8 and 12 uA (doc/crossings.md).
-Every row held except the settled amplitude at ff, 0 C, vdd 0.65 V with passives low (390 mV against 400;
-listed in signoff/pending) and, with ibias 20 % low, at ss_0c (359 mV: the amplitude follows ibias).
+`make crossings` ran gneg, wake, trip, idle, trim and the model bench once at the nine crossings of the
+specification's ranges that the locked corners leave out, and the wake bench with ibias at 8 and 12 uA at tt,
+ss_0c and ff_70c (doc/crossings.md names the commit). Every row held at every crossing. The smallest settled
+amplitude there, 429 mV at ff, 0 C, vdd 0.65 V with passives low, is now a row of its own
+(amplitude_fast_low_rail); it read 390 mV before the pair's run current went from 55 to 60 uA. The model's
+start-up lay within 5.0 to 9.1 % of the transistors' at the crossings, corners whose transistor wakes are no
+input of the model. With ibias 20 % low the settled amplitude at ss_0c fell to 392 mV: the amplitude follows
+ibias.
 
 ## Ports and use
 
@@ -157,5 +161,8 @@ the architecture are missed on the extracted core after three recorded attempts 
 `signoff/pending` with their best figures: the bank's coverage (about 0.5 % short at ss and ff) and the trip
 spread (about 14 mV against a 12 mV target). The planted circuit fault cc_own_drain patches only the pair's
 schematic, which the models configuration simulates from its layout, so it never reaches the simulated
-netlist and stays a listed miss there; the same patch is caught by LVS in the pair's own configuration, and
-cc_oversized, a sizing slip made alike in the pair's schematic and layout, is caught by the bias-step row.
+netlist and stays a listed miss there; the same patch is caught by LVS in the pair's own configuration.
+cc_oversized, C_c at 8 x 8 um alike in the pair's schematic and layout, no longer fails the bias-step row
+since the run current rose to 60 uA (a decay ratio of 0.44 against 0.5) and is a listed miss too. rb_tenth,
+the gate resistors at a tenth alike in schematic and layout, is caught by the amplitude row at the bottom of
+vdd (amplitude_fast_low_rail).

@@ -38,7 +38,7 @@ the mixer bias may come up after en: ready then rises only once the LO has grown
 20 ns up to 30 ns after en). A sleep of 5 ns or more between two bursts clears ready.
 
 The amplitude follows ibias, because the pair's average current is held at a multiple of it: with ibias 20 %
-low (8 uA) the settled amplitude at ss_0c fell to 359 mV, under the 400 mV row, and with 12 uA it rose
+low (8 uA) the settled amplitude at ss_0c fell to 392 mV, under the 400 mV row, and with 12 uA it rose
 (doc/crossings.md). Keep ibias at its stated 10 uA.
 
 The ready threshold follows vthr: the rows trip and trip_vthr_range below give the trip amplitude at 1.60 V

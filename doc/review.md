@@ -18,7 +18,7 @@ benches are in `benches/`.
 | R8 pair current follows the gate swing | The sense fingers hold the pair's average current (a change from the plan's fixed bias, see doc/failures.md). The wake bench prints power at run bias (row power); gneg prints ratio_run. | closed on the extracted core |
 | R9 CI time | One transient a corner for trim, one short burst for wake, 5 ps only in trim. `.ci/run` prints its own time. | see F6 |
 | S1 ready can power up high with en already high | The port table and the user guide require en to be held low until vdig is valid, for at least 100 ns. A scratch run of tk_ctrl alone at tt, with vdig ramped from 0 to 1.8 V in 100 ns and en tied to it, settled with ready low, but a simulator's power-up state of a register says nothing of the silicon's. | closed by the stated requirement; no power-on clear is built and no vdig-ramp bench is kept |
-| F1 bias loop's stability asserted, not shown | The step bench prints the envelope's decay ratio after the boost-to-run change, ibias +10 % for 30 ns and a 50 mV vdd step, at every corner for codes 0 and 15 (bias_step_decay) and over 20 samples at ss_0c and ff_70c (bias_step_decay_mismatch). Margin runs with C_c at 1.2x and 1.4x on the schematic, and the extracted runs that chose 7 x 7 um, are in doc/failures.md. The planted fault cc_oversized (C_c back at 8 x 8 um in schematic and layout) is caught by bias_step_decay. | closed on the extracted core: C_c at 7 x 7 um (doc/failures.md); the rows are met in the CI run named in the README |
+| F1 bias loop's stability asserted, not shown | The step bench prints the envelope's decay ratio after the boost-to-run change, ibias +10 % for 30 ns and a 50 mV vdd step, at every corner for codes 0 and 15 (bias_step_decay) and over 20 samples at ss_0c and ff_70c (bias_step_decay_mismatch). Margin runs with C_c at 1.2x and 1.4x on the schematic, and the extracted runs that chose 7 x 7 um, are in doc/failures.md. The planted fault cc_oversized (C_c back at 8 x 8 um in schematic and layout) was caught by bias_step_decay until the run current rose to 60 uA; it now reads at most 0.44 and is a listed miss (signoff/pending). | closed on the extracted core: C_c at 7 x 7 um (doc/failures.md); the rows are met in the CI run named in the README |
 | F2 detector reads common mode | The replica takes one coupling cap from each of lo_p and lo_n. The order bench runs vdd ramps of 1, 5 and 20 ns with en and 30 ns after it, and the mixer bias 30 ns late, at every corner (order_not_early, order_ready_time) and 20 samples at ss_0c and ff_70c (order_not_early_mismatch). | closed on the extracted core |
 | F3 sleep clamp as slow to engage as to release | A diode from sleep engages the clamp at once. The rewake bench runs sleeps of 5 to 50 ns at every corner (rewake_5ns to rewake_50ns); the idle bench's re-wake ready level, after a sleep that follows a ready, and its idle comparator peak are max rows (trip_ready_low, trip_idle_cmp). | closed on the extracted core |
 | F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). The bank drives each switch gate from inside over a raised channel level, and the switches sit in their own p-well, which rests at vdd while asleep; the bench reads each switch gate against its nodes, its well and its driver's low level. | closed on the extracted core: 1.910 V at ff_0c, code 15 (`signoff sim` of the stress bench on 3343b17 with the bank's well fix); the figure of the CI run is in the datasheet |
