@@ -68,25 +68,27 @@ seed (doc/failures.md).
 
 ## Results
 
-The figures below are from `signoff run` in the clean-clone CI run of commit 4c374fa, on the extracted pair,
+The figures below are from `signoff run` in the clean-clone CI run of commit aadbd53, on the extracted pair,
 bank and header with the detector, comparator and control as schematics, worst over the five corners (tt,
 ss_0c, ss_70c, ff_0c, ff_70c) and codes 0 and 15. `doc/datasheet.md` has every row with its corner, the
-frequency of every code at each corner, the model's figures and the curves.
+frequency of every code at each corner, the model's figures and the curves. Every row of the models
+configuration is met (37 of 37).
 
 | figure | worst | limit | bench |
 |---|---|---|---|
-| start-up to 90 % of settled amplitude | 11.9 ns (ss_70c, code 15) | 100 ns | wake |
-| ready after en | 24.9 ns (ss_70c, code 15) | 150 ns | wake |
-| settled amplitude at the mixer gates | 456 mV (ss_70c, code 15) | >= 400 mV | wake |
-| amplitude at the mixer gates when ready rises | 740 mV; 851 mV over 20 samples at tt | >= 360 mV | wake |
-| power, oscillating, tt | 637 uW | <= 1600 uW | wake |
-| negative conductance over tank loss at boost | 2.64 (ss_70c, code 15) | >= 2 | gneg |
-| trim error of the best code | 0.50 % (ss_0c), no reversal | <= 1 % | trim |
+| start-up to 90 % of settled amplitude | 11.5 ns (ss_70c, code 15) | 100 ns | wake |
+| ready after en | 24.3 ns (ss_70c, code 15) | 150 ns | wake |
+| settled amplitude at the mixer gates | 494 mV (ss_70c, code 15) | >= 400 mV | wake |
+| the same at ff, 0 C, vdd 0.65 V, vdig 1.6 V | 425 mV (code 0) | >= 400 mV | wake |
+| amplitude at the mixer gates when ready rises | 762 mV; 880 mV over 20 samples at tt | >= 360 mV | wake |
+| power, oscillating, tt | 682 uW | <= 1600 uW | wake |
+| negative conductance over tank loss at boost | 2.75 (ss_70c, code 15) | >= 2 | gneg |
+| trim error of the best code | 0.51 % (ss_0c), no reversal | <= 1 % | trim |
 | trip amplitude | 410 mV (ss_0c); 377 mV over 20 samples at ss_0c | >= 360 mV | trip |
-| bias-loop decay ratio after a step | 0.20 (ff_0c, code 0); 0.25 over 20 samples at ss_0c | <= 0.5 | step |
-| largest device voltage, ff_0c and ff_70c | 1.950005 V (bank switch gate over its well at the wake edge; missed) | <= 1.95 V | stress |
-| model's start-up against the transistors' | 8.5 % (ss_70c) | <= 20 % | model |
-| phase noise at 1 MHz, Leeson estimate | -113.6 dBc/Hz (ff_70c) | <= -105 (stretch) | model |
+| bias-loop decay ratio after a step | 0.21 (ss_0c, code 0); 0.25 over 20 samples at ss_0c | <= 0.5 | step |
+| largest device voltage, ff_0c and ff_70c | 1.910 V (ff_0c, code 15, in the bank) | <= 1.95 V | stress |
+| model's start-up against the transistors' | 6.9 % (tt) | <= 20 % | model |
+| phase noise at 1 MHz, Leeson estimate | -114.0 dBc/Hz (ff_70c) | <= -105 (stretch) | model |
 | control logic: bench failures; flow slack slow / fast; violations | 0; 0.62 / 0.88 ns; 0 | 0; >= 0; 0 | logic, flow |
 
 The amplitude at ready lies far above the trip point because the tank grows through the trip point in a few
@@ -133,11 +135,14 @@ packages are listed in `requirements.txt`.
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
 
-`.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone run of
-commit 4c374fa took 1744 s on 8 cores (the models configuration's rows 1491 s, its planted faults 176 s), and
-that of 10fe6c8, with the same circuits and benches, 1892 s (1613 s and 205 s), against a budget of 30
-minutes (1800 s): the budget is not met reliably, and the item stands in signoff/pending. The drawn blocks are simulated with their fingers merged, and decks that read
-no frequency use 20 ps steps; the trip bench (75 runs) and the wake bench (30 runs) take most of the time.
+`.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone runs with an
+empty HOME took 1304 s on 8 cores for commit 50a17af (the models configuration's rows 1067 s, its planted
+faults 164 s) and 1608 s for aadbd53, which adds one planted fault (rows 1267 s, faults 254 s), against a
+budget of 30 minutes (1800 s); the same work ran 19 % slower the second time. The drawn blocks are simulated
+with their fingers merged, decks that read no frequency use 20 ps steps, and the trip and order runs, and the
+wake bench's mismatch samples, stop once ready is up. In the second run the step bench (50 runs, 2500 s of
+simulation), the trip bench (75 runs, 2360 s), the wake bench, the trim bench and the order bench took most of
+the time.
 
 ## Repository
 
@@ -165,4 +170,6 @@ netlist and stays a listed miss there; the same patch is caught by LVS in the pa
 cc_oversized, C_c at 8 x 8 um alike in the pair's schematic and layout, no longer fails the bias-step row
 since the run current rose to 60 uA (a decay ratio of 0.44 against 0.5) and is a listed miss too. rb_tenth,
 the gate resistors at a tenth alike in schematic and layout, is caught by the amplitude row at the bottom of
-vdd (amplitude_fast_low_rail).
+vdd (amplitude_fast_low_rail). The control's vdig outputs overshoot vdig by up to 35 mV at their edges (1.985 V
+at ff_0c, a scratch copy of a stress run), on gates that the device-voltage row does not read; this is listed
+in `signoff/pending` too.
