@@ -172,3 +172,4 @@ From signoff/pending when this file was written:
 - `quadrature`: the quadrature version, which the specification places after this release, is not built
 - `bank_coverage`: the architecture's bank budget is missed on the extracted core after three recorded attempts (Design failures, sections Bank and Bank layout): sweeps of unit size, switch width and fixed MIM on the schematic, where the two range margins always summed to about 11 x (largest step - 1.5) %; a MOS capacitor for part of the fixed capacitance, which met the budget in a scratch run but converts amplitude to phase; and the admittance sweep of the drawn bank, whose best choice meeting f(0) left f(15) at 2.404 GHz. Best figures: trim bench f(0) = 2.492 GHz at ss_70c against 2.52, f(15) = 2.388 GHz at ff_0c against 2.38, largest step 1.473 % at ss_0c (budget 1.5 %), in the clean-clone CI run of aadbd53; the corner spread of the tank is the MIM's, and closing it needs tank capacitance that does not follow the MIM corners; the trim and monotonic rows are met at every corner
 - `trip_sigma`: the architecture's trip-spread target (sigma at most 12 mV) is missed with the common-mode-matched detector after three recorded attempts (Design failures, section Detector after review, "Trip sigma of 17 mV"): two replica followers in place of four, 6/0.6 followers (nothing tripped below 520 mV) and 6/0.3 followers with 4.5 um coupling capacitors (8.6 mV over 8 samples at tt in a scratch run, 16.7 and 17.7 mV at ss_0c and ff_70c on the final circuit). Best figures: 13.9 mV at tt, 14.1 mV at ss_0c and 14.4 mV at ff_70c over 20 samples each (sample standard deviation, clean-clone CI run of aadbd53); every sample meets the trip rows (at least 360 mV)
+- `logic_overshoot`: the control's vdig outputs overshoot vdig at their edges: in a scratch copy of the stress run at ff_0c, code 15, of the clean-clone CI run of aadbd53, bias_en_b reached 1.985 V and boost_b 1.975 V against vss at en's edge, and bias_en 1.973 V when boost ended, on the gates of the pair's bias switches and the bank's enables, over the 1.95 V that every 1.8 V device must stay within; the device_voltage row reads the devices the LO swing reaches, not these gates, and neither a row on them nor a remedy (slower or series-damped drivers) is built
