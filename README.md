@@ -137,8 +137,9 @@ packages are listed in `requirements.txt`.
 
 `.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone runs with an
 empty HOME took 1304 s on 8 cores for commit 50a17af (the models configuration's rows 1067 s, its planted
-faults 164 s) and 1608 s for aadbd53, which adds one planted fault (rows 1267 s, faults 254 s), against a
-budget of 30 minutes (1800 s); the same work ran 19 % slower the second time. The drawn blocks are simulated
+faults 164 s), 1608 s for aadbd53, which adds one planted fault (rows 1267 s, faults 254 s), and 1618 s for
+3742ee6, whose circuits and benches are aadbd53's (rows 1274 s, faults 255 s), against a budget of 30 minutes
+(1800 s): about 10 % to spare in the later two runs, while the same work ran 19 % faster in the first. The drawn blocks are simulated
 with their fingers merged, decks that read no frequency use 20 ps steps, and the trip and order runs, and the
 wake bench's mismatch samples, stop once ready is up. In the second run the step bench (50 runs, 2500 s of
 simulation), the trip bench (75 runs, 2360 s), the wake bench, the trim bench and the order bench took most of

@@ -23,4 +23,4 @@ benches are in `benches/`.
 | F3 sleep clamp as slow to engage as to release | A diode from sleep engages the clamp at once. The rewake bench runs sleeps of 5 to 50 ns at every corner (rewake_5ns to rewake_50ns); the idle bench's re-wake ready level, after a sleep that follows a ready, and its idle comparator peak are max rows (trip_ready_low, trip_idle_cmp). | closed on the extracted core |
 | F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). The bank drives each switch gate from inside over a raised channel level, and the switches sit in their own p-well, which rests at vdd while asleep; the bench reads each switch gate against its nodes, its well and its driver's low level. | closed on the extracted core: 1.910 V at ff_0c, code 15 (`signoff sim` of the stress bench on 3343b17 with the bank's well fix); the figure of the CI run is in the datasheet |
 | F5 trim bench's load | The trim bench instantiates the whole top level. | closed on the extracted core |
-| F6 CI time | Decks save only what they read; one-burst wake ending at 160 ns; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; the trip and order runs, and the wake bench's mismatch samples, stop once ready is up; the idle and re-wake checks in a short bench of their own. | closed: clean-clone runs took 1304 s (50a17af) and 1608 s (aadbd53) against 1800 s |
+| F6 CI time | Decks save only what they read; one-burst wake ending at 160 ns; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; the trip and order runs, and the wake bench's mismatch samples, stop once ready is up; the idle and re-wake checks in a short bench of their own. | closed: clean-clone runs took 1304 s (50a17af), 1608 s (aadbd53) and 1618 s (3742ee6) against 1800 s, about 10 % to spare in the later two |
