@@ -61,15 +61,16 @@ def write_doc(corners, rows, values, made_at, failed=()):
              "| case | corner | row | limit | value | unit | netlist | status |",
              "|---|---|---|---|---|---|---|---|"]
     missed = []
+    # a row that sets vdd or vdig itself does not run at the crossing's supplies
+    own_supplies = sorted(name for name, row in rows.items()
+                          if {"vdd", "vdig"} & set(row.get("at", {})))
     for corner in corners:
         name = corner["name"]
         for row_name, records in values.items():
             row = rows.get(row_name)
-            if row is None:
+            if row is None or row_name in own_supplies:
                 continue
-            # a row that sets vdd and vdig itself does not run at the crossing's supplies
-            here = [r for r in records if r["where"].split()[0] == name
-                    and "vdd=" not in r["where"] and "vdig=" not in r["where"]]
+            here = [r for r in records if r["where"].split()[0] == name]
             for record in here:
                 case = record["where"].split(" ", 1)[1] if " " in record["where"] else ""
                 status = "met" if met(row, record["value"]) else "missed"
@@ -79,9 +80,10 @@ def write_doc(corners, rows, values, made_at, failed=()):
                     missed.append(f"{name} {row_name}")
                 lines.append(f"| {name} {case} | {describe(corner)} | {row_name} | {limit_text(row)} | "
                              f"{record['value']:.4g} | {record['unit']} | {record['netlist']} | {status} |")
-    lines += ["", f"Missed: {', '.join(missed) if missed else 'none'}.",
-              "Left out: the runs of rows that set vdd and vdig themselves (amplitude_fast_low_rail), "
-              "which do not run at the crossing's supplies."]
+    lines += ["", f"Missed: {', '.join(missed) if missed else 'none'}."]
+    if own_supplies:
+        lines.append(f"Left out: the runs of rows that set vdd and vdig themselves "
+                     f"({', '.join(own_supplies)}), which do not run at the crossing's supplies.")
     for run in failed:
         benches, where, extra = RUNS[run]
         lines.append(f"Not recorded: the {run} runs ({' '.join(benches)} {' '.join(extra)}) wrote no "
