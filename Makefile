@@ -4,16 +4,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 0
 
-.PHONY: all run test pytest layout extracted pictures signoff pending crossings clean
+.PHONY: all run test pytest layout extracted vvp pictures signoff pending crossings clean
 
 all: test
 
 # run the wake bench at one corner and plot start-up and ready
-run: extracted
+run: extracted vvp
 	signoff sim signoff/tahr_kindle.toml wake --corner $(CORNER) --at code=$(CODE) --out build/run
 	python3 scripts/plot_wake.py build/run doc/wake_$(CORNER).png
 
-test: pytest extracted signoff pending
+test: pytest extracted vvp signoff pending
 
 # draw the core blocks into build/gds/CELL.gds
 layout:
@@ -31,6 +31,16 @@ extracted: layout
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# the LO counter compiled by Verilator for ngspice's d_cosim, which the count bench loads from
+# build/vvp/; Icarus's d_cosim serves one analysis a run, and the bench runs several. vlnggen names its
+# library after a .v source, so a .v file that includes the source is made for it.
+vvp: build/vvp/lo_count.so
+build/vvp/lo_count.so: rtl/lo_count.sv
+	@rm -rf build/vvp/lo_count_obj_dir && mkdir -p build/vvp
+	@echo '`include "../../rtl/lo_count.sv"' > build/vvp/lo_count.v
+	(cd build/vvp && ngspice vlnggen lo_count.v > lo_count_vlnggen.log 2>&1) && [ -f $@ ] \
+		|| { tail -20 build/vvp/lo_count_vlnggen.log; exit 1; }
 
 # layout pictures for the documentation
 pictures:
@@ -51,7 +61,7 @@ signoff:
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.md
-crossings: extracted
+crossings: extracted vvp
 	python3 scripts/crossings.py
 
 # the control logic: its Icarus bench, the proof of its hand netlist, its stock OpenROAD flow

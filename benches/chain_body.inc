@@ -33,7 +33,8 @@ XMIXN lo_n mixbias 0 mixer_load
 XHDR vaux hdr_b vdig tk_header
 XDET lo_p lo_n vthr env ref nbias sleep vaux 0 tk_envdet
 XCMP env ref cmp nbias sleep vaux 0 tk_comp
-XCTL en cmp ready hdr_b bias_en bias_en_b boost_b sleep vdig 0 tk_ctrl
+* control, no search: busy and rearm on vss
+XCTL en cmp 0 0 ready flag hdr_b bias_en bias_en_b boost_b sleep vdig 0 tk_ctrl
 
 * ready load
 XLD ready 0 0 vdig vdig ready_b sky130_fd_sc_hd__inv_1

@@ -1,5 +1,8 @@
 """Waveform measurements for the tahr-kindle benches."""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -111,3 +114,22 @@ def average(time, value, start, stop, what="average"):
     """Time average of value over [start, stop]."""
     mask = window(time, start, stop, what)
     return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def post_main(argv, name, default_file, names, compute):
+    """A post script's run: read the bench's wrdata file, print each figure as name = value.
+
+    The file is argv[1], or default_file in $SIGNOFF_DIR; compute(time, columns) gives the figures.
+    A missing or garbled file, or a MeasureError from compute, prints the reason and returns 1.
+    """
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, default_file)
+    try:
+        time, columns = load_wrdata(path, names)
+        result = compute(time, columns)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

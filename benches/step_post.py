@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, crossings, load_wrdata
+from measure import MeasureError, crossings, post_main
 
 # Step instants of the deck; boost ends when ready rises, read from the run
 STEPS = (("ibias_up", 60e-9, 90e-9), ("ibias_down", 90e-9, 120e-9), ("vdd_up", 120e-9, 160e-9))
@@ -110,17 +110,9 @@ def figures(time, tank, ready, half):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "step.dat")
-    try:
-        time, columns = load_wrdata(path, ["tank", "v(ready)", "v(vdig)"])
-        result = figures(time, columns["tank"], columns["v(ready)"], columns["v(vdig)"][0] / 2)
-    except MeasureError as error:
-        print(f"step_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "step_post", "step.dat", ["tank", "v(ready)", "v(vdig)"],
+                     lambda time, columns: figures(time, columns["tank"], columns["v(ready)"],
+                                                   columns["v(vdig)"][0] / 2))
 
 
 if __name__ == "__main__":

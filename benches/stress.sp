@@ -25,6 +25,7 @@ save tank_p tank_n
 + xdut.xbank.a0 xdut.xbank.b0 xdut.xbank.a1 xdut.xbank.b1
 + xdut.xbank.a2 xdut.xbank.b2 xdut.xbank.a3 xdut.xbank.b3
 + xdut.vaux xdut.env xdut.ref xdut.xdet.gate_p xdut.xdet.gate_n xdut.xdet.rgate
++ vdig ready xdut.hdr_b xdut.bias_en xdut.bias_en_b xdut.boost_b xdut.sleep xdut.xpair.boost
 tran 10p 60n 0 10p
 
 * pair: drain, gate, source and bulk on vss
@@ -74,7 +75,16 @@ let det_v = max(det_v, max(vecmax(abs(g - ref)), vecmax(abs(vaux - g))))
 let det_gate_vss_v = max(vecmax(v(xdut.xdet.gate_p)), vecmax(v(xdut.xdet.rgate)))
 let det_gate_vss_v = max(det_gate_vss_v, vecmax(v(xdut.xdet.gate_n)))
 
+* control outputs and the pair's boost line: each drives gates whose other terminals sit on vss,
+* vaux or vdig, so each is read against both rails
+let vdig = v(vdig)
+let ctrl_v = 0
+foreach net ready xdut.hdr_b xdut.bias_en xdut.bias_en_b xdut.boost_b xdut.sleep xdut.xpair.boost
+  let ctrl_v = max(ctrl_v, vecmax(abs(v($net))))
+  let ctrl_v = max(ctrl_v, vecmax(abs(vdig - v($net))))
+end
+
 let device_v = max(max(pair_v, sense_v), max(bank_v, det_v))
-print pair_v sense_v bank_v det_v det_gate_vss_v device_v
+print pair_v sense_v bank_v det_v det_gate_vss_v ctrl_v device_v
 .endc
 .end

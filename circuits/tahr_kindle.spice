@@ -12,7 +12,7 @@ Xhdr vaux hdr_b vdig tk_header
 Xdet lo_p lo_n vthr env ref nbias sleep vaux vss tk_envdet
 Xcmp env ref cmp nbias sleep vaux vss tk_comp
 
-* wake control on vdig
-Xctrl en cmp ready hdr_b bias_en bias_en_b boost_b sleep vdig vss tk_ctrl
+* wake control on vdig; no search yet, so busy and rearm sit on vss
+Xctrl en cmp vss vss ready flag hdr_b bias_en bias_en_b boost_b sleep vdig vss tk_ctrl
 
 .ends tahr_kindle

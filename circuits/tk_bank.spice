@@ -6,28 +6,13 @@
 XCFP tank_p vss sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
 XCFN tank_n vss sky130_fd_pr__cap_mim_m3_1 w=17.84 l=17.84
 
-* Bit k holds 2^k units. A unit is one MIM a side, top plate (c0) on the switch node and bottom
-* plate on the tank, with 14.5 um of switch. Each MIM is a separate instance, so units mismatch
-* independently.
-* 3.82 um unit MIM: 29 fF, largest step 1.49 % (ss_0c) on the extracted bank
-* switch drawn as five 2.9 um fingers a unit, a b a b a b, so a and b carry the same junction
-* 14.5 um a unit: 0.095 mS of bank loss at code 15, ss_70c, with the drawn wiring
-* The u node holds an off unit's plates at vdd, so the swing never takes them below vss, and
-* holds an on unit's plates at x. The resistors keep the drivers off the tank.
-* 38 kOhm for bits 0 and 1: about 0.01 mS a node when off
-* 19 kOhm for bits 2 and 3: their plates settle within a few ns of a code change
-* minimum drivers on u: a few kOhm, small beside the resistors
-*
-* Device voltage of an on switch: the tank's common-mode ripple at twice the LO frequency reaches
-* the switch nodes through the unit MIMs (about +-26 mV at ff_0c, boost), and the channel drags the
-* gate with it. The plates of an on unit therefore sit at x, about 6 % of vdd, and each gate is
-* driven from inside the bank by its own inverter, so the code pin carries no ripple. The switches
-* sit in an isolated p-well (deep n-well) on pw, a level a little above x, so gate to bulk is
-* the gate against about its own channel level, not against vss.
+* Bit k holds 2^k units, one MIM a side each, so units mismatch independently and the code is
+* monotonic. 3.82 um unit MIM: 29 fF, largest step 1.49 % (ss_0c, extracted). 14.5 um of switch a
+* unit, five fingers a b a b a: 0.095 mS of loss at code 15, ss_70c. An off unit's plates sit at vdd
+* through u, so the swing never takes them below vss; an on unit's sit at x.
 
-* bias level x, on while bias_en is high
-* 95 kOhm over 5 kOhm plus XEN: x = 6 % of vdd (45 mV at tt, 51 mV at ff_0c), above the ripple,
-* and about 7 uA from vdd while awake; 2.3 % more bank loss at ss_70c (39 mV)
+* bias level x, 6 % of vdd while bias_en is high, above the tank's common-mode ripple
+* 95 kOhm over 5 kOhm plus XEN: about 7 uA from vdd awake
 XR1A vdd r1a vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1B r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1C r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -36,37 +21,21 @@ XR1E r1d x vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR2 x xs vss sky130_fd_pr__res_high_po w=0.35 l=5.3
 * enable, 2 um: a few hundred ohms, small beside XR2
 XEN xs bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Asleep x rests at vdd, so after a wake an on unit's plates come down to x from above and never
-* dip below vss while x settles. 8 um lvt: x most of the way back to vdd within 10 ns of a sleep
+* asleep x rests at vdd, so after a wake the on plates come down from above and never dip below vss
 XPU x bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* 4.2 x 19 um MIM, about 170 fF: holds x, and the code pins through the inverters' sources on it,
-* against the bias_en edge at a wake (1.2 mV on a code pin without it, 0.5 mV with it)
+* 170 fF: holds x, and the code inverters' sources on it, against the bias_en edge
 XCX x vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=19
 
-* well bias pw, on while bias_en is high, from a divider of its own: the charge that an on-going
-* bit's plates bring down onto x at a code change lifts x by up to 0.3 V for some 10 ns; with the
-* well on x that moved every off unit's junctions and the trim bench's largest step rose from 1.48
-* to 1.53 % (ss_70c), while with its own divider the well stays put and the step reads 1.47 %.
-* 95 kOhm over 9.85 um plus XEW: pw = 9.7 % of vdd (63 mV at ss_70c, 82 mV at ff_0c), about 7 uA
-* from vdd while awake. XEW's few hundred ohms sit in the short leg, so R2W is 0.75 um shorter than
-* with the enable at the divider's head, which holds the well where it was at the slow corners: with
-* the well 4 mV higher f(0) read 0.3 MHz lower (trim bench, ss_70c). It sits above x, so the on
-* units' junctions see some 30 mV forward, far below conduction.
-* Asleep XEW opens R2W's foot and R1W holds the well at vdd with no current, as XPU holds x: an on
-* switch's gate, at vdig, then sees vdig - vdd against its bulk asleep and at the wake edge, not
-* vdig against a well at vss. After a wake the well comes down through R2W within some 10 ns, ahead
-* of the on units' plates, which follow x down through the u resistors over some 40 ns, so their
-* junctions are reverse biased while it falls. Asleep it rises through R1W alone, behind the
-* plates, which XPU and the u resistors lift first: over the re-wake bench's sleeps of 5 to 50 ns
-* (ff_0c) the junctions see at most 30 mV forward. With a pull-up in the manner of XPU (8 um lvt)
-* the well rose ahead of the plates and their junctions saw 0.54 V forward for some 9 ns a sleep.
+* well bias pw, 9.7 % of vdd while bias_en is high, from a divider of its own so that a code change
+* that moves x does not move the off units' junctions; asleep R1W holds it at vdd with no current
+* 95 kOhm over 9.85 um plus XEW, about 7 uA from vdd awake
 XR1WA vdd r1wa vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WB r1wa r1wb vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WC r1wb r1wc vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WD r1wc r1wd vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1WE r1wd pw vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR2W pw ws vss sky130_fd_pr__res_high_po w=0.35 l=9.85
-* enable, 2 um as XEN: a few hundred ohms, small beside R2W
+* enable at the divider's foot, 2 um as XEN
 XEW ws bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0
@@ -77,11 +46,10 @@ XRA0 a0 u0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRB0 b0 u0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 XMU0 vdd codeb0 u0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD0 u0 code0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* code inverter from minimum devices on vdig: it drives MU and the gate driver; its low level is x
+* code inverter, minimum devices on vdig, low level x
 XIN0 codeb0 code0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP0 codeb0 code0 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* gate driver, minimum: charges the largest gate line (bit 3, about 0.3 pF) in a few ns; its low
-* level is x, so the gate's ripple above vdig stays under 1.95 V against either rail of the driver
+* gate driver, minimum, low level x: the gate's ripple above vdig stays under 1.95 V across it
 XGN0 g0 codeb0 x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGP0 g0 codeb0 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

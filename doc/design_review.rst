@@ -5,7 +5,9 @@ The plan was reviewed before design by reading and hand calculation, against the
 finding below has a failing case that the reviewers could show, the fix that went into the plan, and the
 bench row or test that covers it. A second reading of the plan and the specification added S1. The change of
 the gate bias to a current-held replica, made during design, was reviewed the same way (A1). A review of the
-built circuit, after its first landing on the schematic at five corners, added F1 to F6. The status of each
+built circuit, after its first landing on the schematic at five corners, added F1 to F6. A review after the
+release, on the extracted core, added G1 to G3, and two readings of the plan for the wake-up search added D1,
+D4, D5, D7 and D8 (the quadrature version's D2, D3, D6, D9 and D10 come with that version). The status of each
 finding on the current netlists is kept in doc/review.md.
 
 .. list-table::
@@ -153,4 +155,60 @@ finding on the current netlists is kept in doc/review.md.
        into one (every wiring capacitor kept), and decks that read no frequency use 20 ps steps: a wake
        run fell from 208 s to 40 s with its figures within 0.6 %.
      - .ci/run prints its time; the figure is in the README
-
+   * - G1
+     - An en-low of 0.5 to 4 ns after a ready, or of 3 ns in mid growth, let ready rise again 0.5 to 2 ns
+       after en with 50 to 147 mV at the gates: the tank decayed within the sleep while the detector's hold
+       and the comparator's clamp were only partly reset.
+     - high
+     - The control holds every sleep to a minimum itself: a latch keeps the chain, the pair's bias and the
+       header asleep until a timer of the kit's resistors and a MIM (9 to 18 ns over the corners) says the
+       sleep was long enough, so no short en-low reaches the chain.
+     - short at every corner (rewake_300ps to rewake_4ns, rewake_growth) beside rewake (5 to 50 ns)
+   * - G2
+     - The wake bench's sleep power averaged a recharge (374 nW falling to 136 nW at ff_70c), so the
+       static sleep power was not known.
+     - medium
+     - A bench of its own sleeps 2 us after a burst and reads the last 500 ns; the model's energy per
+       wake-up takes its sleep power from a run of that deck.
+     - sleep at every corner (sleep_current at most 1 uA; sleep_nw printed)
+   * - G3
+     - The control's outputs overshoot vdig at their edges (1.985 V on bias_en_b at ff_0c) on 1.8 V gates.
+     - medium
+     - Not built. The cause is found: each hd output that rests at vdig is kicked 25 to 36 mV over it by its
+       own input edge, and the pair's boost line, held by a minimum inverter, takes 187 mV from 3.4 fF of
+       wiring to boost_b in the drawn pair.
+     - stress at ff_0c and ff_70c (control_voltage, pending)
+   * - D1
+     - A count at LO/4 gave 1.3 % resolution, so codes 1 and 2 read alike at ss_70c and the search could end
+       1.71 % off.
+     - high
+     - tk_prescale divides by four on transistors and its two bits join the count, so one count is one LO
+       cycle; windows of five ref periods and two of seven.
+     - count at every corner (count_error, count_error_fast); the logic bench's searches at every corner's
+       frequency table
+   * - D4
+     - The additions as first planned would add about 14,000 CPU-seconds to CI.
+     - medium
+     - The search's cases run in Icarus around a behavioural LO; the count bench drives the prescaler alone;
+       .ci/run prints its CPU-seconds.
+     - .ci/run; the prescaler in the top level doubled the cost of a wake run, so the search is not yet
+       in the top level (signoff/pending)
+   * - D5
+     - The held code had no reset: no vdig register has a known power-up state.
+     - medium
+     - rst_n clears the held code's valid flag; it is held low while vdig rises.
+     - logic bench: the reset test from unknown inputs, and rst_n cases
+   * - D7
+     - Reading a running divider gave errors of four counts.
+     - high
+     - The gate is opened and shut on ref_clk edges and latched on the limiter's clock so only whole pulses
+       pass; the divider starts cleared; the count is read half a ref period after the gate shuts.
+     - count at every corner; logic bench
+   * - D8
+     - With ref_clk missing, ibias at 0 or an LO that dies, the search had no clock to end it, and a sticky
+       flag could raise ready with no LO.
+     - high
+     - A 250 ns flag timeout on ref_clk, a missing-ref watchdog on LO/16, a range check on every count; every
+       search ends with a re-arm of the ready chain, and ready waits for a fresh comparator rise.
+     - logic bench (no flag, ref_clk stuck and stopping, LO dying, counts out of range); the transistor run
+       with ref_clk stuck waits for the top level

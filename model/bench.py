@@ -23,7 +23,9 @@ OFFSET_HZ = 1e6
 RUN_END_S = 60e-9
 PACKETS_S = {"p100us": 100e-6, "p1ms": 1e-3}
 DUTIES = {"d0p1": 0.001, "d1": 0.01, "d10": 0.1}
-CELLS = ("tk_pair", "tk_bank", "tk_header", "tk_envdet", "tk_comp", "tk_ctrl")
+REF_PERIOD_S = 1 / 32e6
+SEARCH_WINDOWS = (5, 5, 5, 7, 7)
+CELLS = ("tk_pair", "tk_bank", "tk_header", "tk_envdet", "tk_comp", "tk_ctrl", "tk_prescale")
 
 
 def progress(text):
@@ -100,6 +102,23 @@ def transistor_wake(folder, header, netlist, code):
     mask = (time_s >= start) & (time_s <= ready)
     figures["wake_energy_pj"] = 1e12 * float(np.trapezoid(columns["ptot"][mask], time_s[mask]))
     return figures
+
+
+def static_sleep(folder, header, netlist):
+    """The static sleep power from the sleep bench's deck, once the recharge has ended."""
+    values = timed("sleep run", blocks.run_deck, blocks.Run("sleep", folder),
+                   blocks.sleep_deck(header, netlist))
+    return blocks.need(values, "sleep_nw", "sleep run") * 1e-9
+
+
+def prescale_power(folder, header, netlist, ports, frequency, amplitude):
+    """The prescaler's power from vdig while it counts the LO at the run amplitude."""
+    values = timed("prescaler run", blocks.run_deck, blocks.Run("prescale", folder),
+                   blocks.prescale_deck(header, netlist, ports, frequency, amplitude))
+    power = blocks.need(values, "p_prescale", "prescaler run")
+    if power <= 0:
+        raise BlockError(f"prescaler run: its power from vdig is {power:g} W, not positive")
+    return power
 
 
 def growth_window(charge, startup):
@@ -210,8 +229,9 @@ def noise_figures(folder, text, tank, a_run, temp_k):
     return figures, {**leeson, "flicker_corner": corner}
 
 
-def energy_figures(values, tank, state, wake, vdd):
-    """Run power, energy per wake-up over duty cycles and packets, and DC-to-RF efficiency."""
+def energy_figures(values, tank, state, wake, vdd, p_sleep, p_prescale):
+    """Run power, energy per wake-up over duty cycles and packets, with and without a search, and
+    DC-to-RF efficiency."""
     run, charge = state["run"], state["charge"]
 
     # the pair's average current at the run amplitude sets the run power
@@ -227,34 +247,44 @@ def energy_figures(values, tank, state, wake, vdd):
                                  np.interp(wake_gates, state["sweep_vg"], state["sweep_ipair"]),
                                  blocks.need(values, "ipair_boost", "small-signal run"))
     e_wake = lo.wake_energy(wake_time, wake_power)
-    p_sleep = wake["sleep_nw"] * 1e-9
 
-    figures = {"power_uw": 1e6 * p_run, "wake_energy_pj": 1e12 * e_wake}
+    # a search wake: the plain wake up to the amplitude flag, then the search at run bias with the
+    # prescaler on; the flag rises where a plain wake's ready does
+    span = lo.search_span(REF_PERIOD_S, SEARCH_WINDOWS)
+    e_search = e_wake + lo.search_energy(p_run, p_prescale, span)
+    t_search = t_ready + span
+
+    figures = {"power_uw": 1e6 * p_run, "wake_energy_pj": 1e12 * e_wake,
+               "sleep_static_nw": 1e9 * p_sleep, "prescale_uw": 1e6 * p_prescale,
+               "search_span_ns": 1e9 * span, "search_energy_pj": 1e12 * e_search}
     for packet_name, packet in PACKETS_S.items():
         for duty_name, duty in DUTIES.items():
             energy = lo.energy_per_wakeup(duty, packet, e_wake, t_ready, p_run, p_sleep)
             figures[f"energy_nj_{packet_name}_{duty_name}"] = 1e9 * float(energy)
+            energy = lo.energy_per_wakeup(duty, packet, e_search, t_search, p_run, p_sleep)
+            figures[f"search_energy_nj_{packet_name}_{duty_name}"] = 1e9 * float(energy)
     p_mixer = lo.mixer_power(tank["k_lo"] * state["a_run"], tank["g_mixer"])
     figures["mixer_uw"] = 1e6 * p_mixer
     figures["efficiency_pct"] = 100 * lo.efficiency(p_mixer, p_run)
-    return figures, {"t_ready": t_ready, "e_wake": e_wake, "p_run": p_run, "p_sleep": p_sleep}
+    return figures, {"t_ready": t_ready, "e_wake": e_wake, "p_run": p_run, "p_sleep": p_sleep,
+                     "t_search": t_search, "e_search": e_search}
 
 
-def model(folder, text, vdd, temp_c, code, wake):
+def model(folder, text, vdd, temp_c, code, wake, p_sleep, p_prescale):
     """The model's figures at the corner from the block runs' outputs, and its record."""
     values = blocks.read_marks(folder / "smallsignal.log")
     tanks, figures = tank_figures(folder)
     tank = tanks[code]
     start, state = startup_figures(folder, values, tank, wake)
     noise, leeson = noise_figures(folder, text, tank, state["a_run"], temp_c + 273.15)
-    energy, budget = energy_figures(values, tank, state, wake, vdd)
+    energy, budget = energy_figures(values, tank, state, wake, vdd, p_sleep, p_prescale)
     figures.update(start)
     figures.update(noise)
     figures.update(energy)
 
     # print the transistors' own figures beside the model's
     for name, unit in (("amp", "mv"), ("tank", "mv"), ("power", "uw"), ("ready", "ns"),
-                       ("sleep", "nw"), ("wake_energy", "pj")):
+                       ("wake_energy", "pj")):
         figures[f"{name}_transistor_{unit}"] = wake[f"{name}_{unit}"]
 
     t_env, a_env = state["envelope"]
@@ -282,7 +312,11 @@ def main(argv):
         folder, header, netlist, text, ports, vdd, temp_c = environment()
         block_runs(folder, header, netlist, ports, code)
         wake = transistor_wake(folder, header, netlist, code)
-        figures = model(folder, text, vdd, temp_c, code, wake)
+        p_sleep = static_sleep(folder, header, netlist)
+        tank = extract.tank_at_code(folder, code)
+        p_prescale = prescale_power(folder, header, netlist, ports, tank["frequency"],
+                                    wake["amp_mv"] * 1e-3)
+        figures = model(folder, text, vdd, temp_c, code, wake, p_sleep, p_prescale)
     except (BlockError, lo.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -286,6 +286,8 @@ NETS = {
                   "nbias": "nbias", "sleep": "sleep", "vaux": "vaux", "vss": "0"},
     "tk_comp": {"inp": "env", "inn": "ref", "out": "cmp", "nbias": "nbias", "sleep": "sleep",
                 "vaux": "vaux", "vss": "0"},
+    "tk_prescale": {"lo_p": "lo_p", "lo_n": "lo_n", "en_b": "en_b", "gate": "gate", "clr": "clr",
+                    "q0": "q0", "q1": "q1", "vdig": "vdig", "vss": "0"},
 }
 
 
@@ -455,6 +457,47 @@ def wake_deck(header, netlist, code):
                       *body, ".control", f'echo "{MARK} done 1"', ".endc", ".end", ""])
 
 
+def sleep_deck(header, netlist):
+    """The sleep bench's deck: a short burst, then a sleep long enough for the recharge to end."""
+    body = [line for line in inline(ROOT / "benches" / "sleep_power.sp").splitlines()
+            if line.strip().lower() != ".end"]
+    return "\n".join(["* model block run: static sleep power", f".include {header}",
+                      f".include {netlist}", *body, ".control", f'echo "{MARK} sleep_nw $&sleep_nw"',
+                      f'echo "{MARK} done 1"', ".endc", ".end", ""])
+
+
+def prescale_deck(header, netlist, ports, frequency, amplitude):
+    """The prescaler counting an LO of the given differential amplitude at the mixer gates.
+
+    lo_p and lo_n are driven about the mixer bias; the prescaler is on, its gate open, and its
+    supply current from vdig is averaged over the last half of the run.
+    """
+    period = 1 / frequency
+    stop = 40 * period
+    lines = [preamble("model block run: prescaler power while it counts", header, netlist),
+             "Vvdig vdig_s 0 {vdig}",
+             "Vidig vdig_s vdig 0",
+             f"Blo_p lo_p 0 V = 0.45 + {amplitude / 2:.6g}*sin(2*pi*{frequency:.6g}*time)",
+             f"Blo_n lo_n 0 V = 0.45 - {amplitude / 2:.6g}*sin(2*pi*{frequency:.6g}*time)",
+             "Ren_b en_b 0 1k",
+             "Vgate gate_s 0 {vdig}",
+             "Rgate gate_s gate 1k",
+             "Rclr clr 0 1k",
+             instance("Xpre", "tk_prescale", ports, NETS["tk_prescale"]),
+             "Cq0 q0 0 5f",
+             "Cq1 q1 0 5f",
+             ".csparam vdig_v={vdig}",
+             ".control",
+             "set num_threads=1",
+             f"tran {period / 40:.4g} {stop:.6g} 0 {period / 40:.4g}",
+             f"meas tran idig AVG i(vidig) FROM={stop / 2:.6g} TO={stop:.6g}",
+             "let p_pre = idig*vdig_v",
+             f'echo "{MARK} p_prescale $&p_pre"',
+             f'echo "{MARK} done 1"',
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def read_noise(path):
     """`print all` of one noise1 plot at one frequency: {vector: density}."""
     text = read_text(path)
@@ -529,7 +572,7 @@ def describing_deck(header, netlist, ports, frequency):
 def gate_deck(header, netlist):
     """The whole LO from enable with its tank held at vdd: the gates' charge at boost."""
     lines = [preamble("model block run: gate charge after enable", header, netlist),
-             f".include {ROOT / 'circuits' / 'tahr_kindle.spice'}",
+             inline(ROOT / "circuits" / "tahr_kindle.spice"),
              "",
              "* supplies through 1 ohm, en as in the wake bench",
              "Vvdd vdd_s 0 {vdd}",

@@ -342,6 +342,30 @@ def energy_per_wakeup(duty, t_packet, e_wake, t_ready, p_run, p_sleep):
     return e_wake + p_run * t_packet + p_sleep * (period - awake)
 
 
+def search_span(ref_period, windows, settle_periods=1.5, rearm_periods=1):
+    """t_s = T_ref (n_settle + sum (n_k + 1) + n_rearm): the search's time after the amplitude flag.
+
+    The logic waits n_settle ref periods after the flag (one to two, by the flag's phase), then
+    each window k is n_k periods with the gate open and one for its decision and clear, and the
+    re-arm of the ready chain takes n_rearm. Source: the search logic's window plan.
+    """
+    windows = [int(n) for n in windows]
+    if ref_period <= 0 or not windows or min(windows) <= 0:
+        raise ModelError("search_span: a ref period and positive window lengths are needed")
+    return ref_period * (settle_periods + sum(n + 1 for n in windows) + rearm_periods)
+
+
+def search_energy(p_run, p_prescale, span):
+    """E_s = (P_run + P_pre) t_s: the LO at run bias and the prescaler through the search.
+
+    Boost ends on the amplitude flag, so the search runs at the run current; the prescaler's own
+    power P_pre comes from its block run. Source: energy as power times time.
+    """
+    if span < 0:
+        raise ModelError("search_energy: a negative search time")
+    return (p_run + p_prescale) * span
+
+
 def mixer_power(amplitude_lo, g_mixer_side):
     """P = 2 (A_lo / 2)^2 G / 2 = A_lo^2 G / 4, two mixer loads of conductance G at A_lo / 2 peak.
 

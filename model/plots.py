@@ -65,9 +65,16 @@ def plot_energy(records, out):
             line, = axes.loglog(100 * DUTY, 1e9 * energy, style, color=color,
                                 label=f"{record['corner']}, {name}")
             color = line.get_color()
+        # a search at every wake, 100 us packet
+        if "e_search" in record:
+            packet = list(PACKETS.values())[0]
+            energy = lo.energy_per_wakeup(DUTY, packet, record["e_search"], record["t_search"],
+                                          record["p_run"], record["p_sleep"])
+            axes.loglog(100 * DUTY, 1e9 * energy, ":", color=color,
+                        label=f"{record['corner']}, {list(PACKETS)[0]}, with a search")
     axes.set_xlabel("duty cycle (%)")
     axes.set_ylabel("energy per wake-up (nJ)")
-    axes.set_title("Energy per wake-up: wake, packet at run bias, sleep")
+    axes.set_title("Energy per wake-up: wake (and search), packet at run bias, sleep")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

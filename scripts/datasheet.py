@@ -161,6 +161,14 @@ MODEL_ROWS = [
     ("wake_energy_pj", "energy from enable to ready", "pJ", "{:.1f}"),
     ("energy_nj_p100us_d1", "energy per wake-up, 100 us packet, 1 % duty cycle", "nJ", "{:.1f}"),
     ("energy_nj_p1ms_d1", "energy per wake-up, 1 ms packet, 1 % duty cycle", "nJ", "{:.0f}"),
+    ("sleep_static_nw", "static sleep power, both rails (sleep bench's deck)", "nW", "{:.1f}"),
+    ("prescale_uw", "prescaler power while it counts", "uW", "{:.0f}"),
+    ("search_span_ns", "search time after the amplitude flag, window plan", "ns", "{:.0f}"),
+    ("search_energy_pj", "energy from enable to the end of a search", "pJ", "{:.0f}"),
+    ("search_energy_nj_p100us_d1", "energy per wake-up with a search, 100 us packet, 1 % duty cycle",
+     "nJ", "{:.1f}"),
+    ("search_energy_nj_p1ms_d1", "energy per wake-up with a search, 1 ms packet, 1 % duty cycle", "nJ",
+     "{:.0f}"),
     ("efficiency_pct", "DC-to-RF efficiency into the mixer load", "%", "{:.2f}"),
 ]
 
@@ -223,11 +231,15 @@ def main(argv):
                  + table(rows, values),
                  "## Frequency of every code (GHz)\n\n" + code_table(trim),
                  "## Model figures at each corner\n\nFrom the model bench (`model/`), code 15: its parameters "
-                 "come from block runs on the extracted core at that corner, and its start-up is compared with "
-                 "one transistor wake. The phase noise is a Leeson estimate with its noise factor from .noise at "
-                 "the operating point, not a periodic-noise simulation. Energy per wake-up is the energy from "
-                 "enable to ready, the run power over the packet and the sleep power of the wake bench over "
-                 "the rest of the period.\n\n" + model_table(model),
+                 "come from block runs on the extracted core at that corner, and one figure from its own "
+                 "transistor wake, the ready time, where its envelope switches from the boost to the run current; "
+                 "its start-up is compared with that wake. The phase noise is a Leeson estimate with its noise "
+                 "factor from .noise at the operating point, not a periodic-noise simulation. Energy per wake-up "
+                 "is the energy from enable to ready, the run power over the packet and the static sleep power "
+                 "(a run of the sleep bench's deck) over the rest of the period. With a search, the search's "
+                 "time after the amplitude flag (the logic's window plan) is added at the run power and the "
+                 "prescaler's power (a block run of tk_prescale); the search logic's own power, and the chain's "
+                 "re-acquire after the re-arm, are left out.\n\n" + model_table(model),
                  "## Curves\n" + curves(),
                  "## Open items\n\nFrom signoff/pending when this file was written:\n\n" + pending()]
     except (OSError, ValueError, KeyError) as error:

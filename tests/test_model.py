@@ -443,3 +443,34 @@ def test_plots_from_a_record(tmp_path):
     assert result.returncode == 0, result.stderr
     for name in ("model_pn.png", "model_energy.png", "model_startup.png"):
         assert (tmp_path / name).stat().st_size > 1000
+
+
+def test_search_span_counts_every_window_with_its_gap():
+    period = 31.25e-9
+    span = lo.search_span(period, (5, 5, 5, 7, 7))
+    assert span == pytest.approx(period * (1.5 + 6 + 6 + 6 + 8 + 8 + 1))
+    assert lo.search_span(period, (5, 5, 5, 7, 7)) > lo.search_span(period, (5, 5, 5, 6, 6))
+    with pytest.raises(lo.ModelError):
+        lo.search_span(period, ())
+    with pytest.raises(lo.ModelError):
+        lo.search_span(period, (5, 0))
+    with pytest.raises(lo.ModelError):
+        lo.search_span(0, (5,))
+
+
+def test_search_energy_adds_the_prescaler_to_the_run_power():
+    assert lo.search_energy(600e-6, 100e-6, 1e-6) == pytest.approx(700e-12)
+    assert lo.search_energy(600e-6, 0.0, 2e-6) == pytest.approx(1.2e-9)
+    with pytest.raises(lo.ModelError):
+        lo.search_energy(600e-6, 100e-6, -1e-9)
+
+
+def test_search_windows_match_the_logic():
+    import re
+    from model import bench
+    text = (ROOT / "rtl" / "search.sv").read_text()
+    short = int(re.search(r"parameter int SHORT = (\d+)", text).group(1))
+    long = int(re.search(r"parameter int LONG = (\d+)", text).group(1))
+    ref_mhz = int(re.search(r"parameter int REF_MHZ = (\d+)", text).group(1))
+    assert bench.SEARCH_WINDOWS == (short, short, short, long, long)
+    assert bench.REF_PERIOD_S == pytest.approx(1e-6 / ref_mhz)

@@ -44,7 +44,9 @@ the same figures within 0.5 % either way and took 94 s merged against 208 s fing
 | tk_header | `circuits/tk_header.spice` | pfet_01v8 that gates vdig into vaux | `layout/tk_header.py` |
 | tk_envdet | `circuits/tk_envdet.spice` | envelope of lo_p/lo_n against a common-mode replica offset from vthr | no |
 | tk_comp | `circuits/tk_comp.spice` | five-transistor comparator on vaux | no |
-| tk_ctrl | `rtl/ctrl.sv`, `circuits/tk_ctrl.spice` | sky130_fd_sc_hd cells on vdig: sleep, bias enable, boost, sticky ready; the hand netlist is proved equal to Yosys's netlist of the RTL (`scripts/ctrl_equiv.py`, a pytest), checked by an Icarus bench (`tb/tb_ctrl.sv`) and taken through the stock OpenROAD flow (`flow/`) | no |
+| tk_ctrl | `rtl/ctrl.sv`, `circuits/tk_ctrl.spice` | sky130_fd_sc_hd cells on vdig: sleep held to a minimum of 9 to 18 ns by a latch and a timer of the kit's resistors and a MIM, bias enable, boost until the amplitude flag, sticky ready held clear while a search is busy, re-arm of the ready chain; the hand netlist is proved equal to Yosys's netlist of the RTL (`scripts/ctrl_equiv.py`, a pytest), checked by an Icarus bench (`tb/tb_ctrl.sv`) and taken through the stock OpenROAD flow (`flow/`) | no |
+| tk_prescale | `circuits/tk_prescale.spice` | the wake-up search's prescaler: a limiter AC-coupled from lo_p with an equal dummy on lo_n, a gate latched on the limiter's clock, and a two-bit divider on transistors, supplied from vdig through its own enable; not yet in the top level | no |
+| tk_search | `rtl/search.sv`, `rtl/lo_count.sv` | the wake-up search's logic on ref_clk: successive approximation with a nearest-of-two choice, a held code cleared by rst_n, flag timeout, missing-ref watchdog and range check; checked by an Icarus bench (`tb/tb_search.sv`) on the RTL and on Yosys's hd netlist, and taken through the stock flow; not yet in the top level | no |
 | tahr_kindle | `circuits/tahr_kindle.spice` | the top level | |
 
 ## Layout
@@ -102,8 +104,11 @@ specification's ranges that the locked corners leave out, and the wake bench wit
 ss_0c and ff_70c (doc/crossings.md names the commit). Every row held at every crossing. The smallest settled
 amplitude there, 429 mV at ff, 0 C, vdd 0.65 V with passives low, is now a row of its own
 (amplitude_fast_low_rail); it read 390 mV before the pair's run current went from 55 to 60 uA. The model's
-start-up lay within 5.0 to 9.1 % of the transistors' at the crossings, corners whose transistor wakes are no
-input of the model. With ibias 20 % low the settled amplitude at ss_0c fell to 392 mV: the amplitude follows
+start-up lay within 5.0 to 9.1 % of the transistors' at the crossings. At each corner the model takes the
+tank, the pair's held currents, the noise and the gates' charge ramp from its block runs, and one figure from
+the bench's own transistor wake at that corner: the ready time, where its envelope switches from the boost to
+the run current. The transistors' t90 falls before that switch, so the start-up comparison does not rest on
+it. With ibias 20 % low the settled amplitude at ss_0c fell to 392 mV: the amplitude follows
 ibias.
 
 ## Ports and use
@@ -128,9 +133,10 @@ packages are listed in `requirements.txt`.
 | `make pictures` | draws the layout pictures in doc/ |
 | `make run` | runs the wake bench at tt (CORNER and CODE can be set) and plots start-up and ready to doc/wake_tt.png |
 | `make crossings` | runs the benches at the crossings outside the locked corners and writes doc/crossings.md |
-| `make logic` | the Icarus bench of the control on the RTL and on the hand netlist's cells; prints its failures |
+| `make vvp` | compiles the LO counter's RTL with Verilator for ngspice's d_cosim (build/vvp/), which the count bench loads |
+| `make logic` | the Icarus benches of the control (on the RTL and on the hand netlist's cells) and of the search logic (on the RTL and on Yosys's hd netlist); prints their failures |
 | `make equiv` | proves the hand netlist of tk_ctrl equal to Yosys's netlist of rtl/ctrl.sv |
-| `make flow` | takes tk_ctrl through the stock OpenROAD flow at the slow and fast corners; prints slacks and violations |
+| `make flow` | takes tk_ctrl and tk_search through the stock OpenROAD flow at the slow and fast corners; prints the worst slacks and violations of the two |
 | `python3 scripts/datasheet.py 'RUN'` | writes doc/datasheet.md from the last sign-off run's values (RUN names that run); `scripts/plot_codes.py` draws doc/codes.png from it |
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
@@ -156,21 +162,34 @@ the time.
 | `signoff/` | the specification's limits (a copy of the locked file), the project's configurations and the pending list |
 | `crossings/` | the corners of the crossing runs, outside CI |
 | `model/` | the behavioural model of the LO, its block runs and its command bench |
-| `rtl/`, `tb/`, `flow/` | the control logic, its Icarus bench, its stock-flow configuration and timing script |
+| `rtl/`, `tb/`, `flow/` | the control and search logic, their Icarus benches, their stock-flow configurations and timing script |
 | `tests/` | pytest suites, planted faults in `tests/faults/` |
 | `doc/` | the design review record, the status of each finding, the failure notes, the datasheet and plots |
 
 ## Not built yet
 
-The wake-up search of the coarse code and the quadrature version come after this release. Two budgets of
-the architecture are missed on the extracted core after three recorded attempts each, and stand in
-`signoff/pending` with their best figures: the bank's coverage (about 0.5 % short at ss and ff) and the trip
-spread (about 14 mV against a 12 mV target). The planted circuit fault cc_own_drain patches only the pair's
-schematic, which the models configuration simulates from its layout, so it never reaches the simulated
-netlist and stays a listed miss there; the same patch is caught by LVS in the pair's own configuration.
-cc_oversized, C_c at 8 x 8 um alike in the pair's schematic and layout, no longer fails the bias-step row
-since the run current rose to 60 uA (a decay ratio of 0.44 against 0.5) and is a listed miss too. rb_tenth,
-the gate resistors at a tenth alike in schematic and layout, is caught by the amplitude row at the bottom of
-vdd (amplitude_fast_low_rail). The control's vdig outputs overshoot vdig by up to 35 mV at their edges (1.985 V
-at ff_0c, a scratch copy of a stress run), on gates that the device-voltage row does not read; this is listed
-in `signoff/pending` too.
+The wake-up search of the coarse code is built in its parts but not yet in the top level, so the top level
+has no search pins yet and the search's rows are not in the configuration. Its logic (tk_search) passes its
+Icarus bench and the stock flow, the prescaler (tk_prescale) counts one window within one LO cycle at every
+corner, and one scratch run of the whole search on the extracted core at tt ended at code 6, 0.59 % from
+2.45 GHz, in 1126 ns. With the prescaler in the top level, though, every LO bench costs about twice its CPU
+(its 96 transistors add a quarter to the extracted core's circuit equations whether it runs or not), which
+puts CI far over its budget; the prescaler needs a design with a fraction of its devices before the search
+goes in (doc/failures.md, section The search on transistors). The prescaler's current while it counts
+(350 to 710 uA) and the search's window plan (0.19 % resolution in the last windows and 1.17 us at the
+latest) miss the architecture's budgets of about 100 uA, 0.16 % and 1.05 us. The quadrature version follows
+the search.
+
+Two budgets of the architecture are missed on the extracted core after three recorded attempts each, and stand
+in `signoff/pending` with their best figures: the bank's coverage (about 0.5 % short at ss and ff) and the
+trip spread (about 14 mV against a 12 mV target). The control's outputs and the pair's boost line overshoot
+vdig at their edges (row control_voltage, 2.126 to 2.137 V at the fast corners in scratch runs of the stress
+bench): every hd output that rests at vdig is kicked over it by its own input edge, and the pair's boost line,
+held by a minimum inverter, takes 187 mV from its wiring to boost_b in the drawn pair. No remedy is built.
+
+The planted circuit fault cc_own_drain patches only the pair's schematic, which the models configuration
+simulates from its layout, so it never reaches the simulated netlist and stays a listed miss there; the same
+patch is caught by LVS in the pair's own configuration. cc_oversized, C_c at 8 x 8 um alike in the pair's
+schematic and layout, no longer fails the bias-step row since the run current rose to 60 uA (a decay ratio of
+0.44 against 0.5) and is a listed miss too. rb_tenth, the gate resistors at a tenth alike in schematic and
+layout, is caught by the amplitude row at the bottom of vdd (amplitude_fast_low_rail).

@@ -35,7 +35,11 @@ the highest frequency; the frequency of every code at each corner is tabled belo
 You must hold en low until vdig is within its range, and for at least 100 ns after that. The ready register
 is cleared only while en is low, so a vdig ramp with en already high can leave ready set with no LO. vdd and
 the mixer bias may come up after en: ready then rises only once the LO has grown (order bench, ramps of 1 to
-20 ns up to 30 ns after en). A sleep of 5 ns or more between two bursts clears ready.
+20 ns up to 30 ns after en). The control holds every sleep to a minimum of its own, 9 to 18 ns over the
+corners, so any en-low clears ready, and a wake that follows a shorter en-low starts only once that minimum
+has passed (rows rewake_300ps to rewake_4ns and rewake_growth below). Asleep, once the recharge after a burst
+has ended, the LO draws well under 1 uA from vdd and vdig together (row sleep_current; the static sleep power
+of each corner is in the model's table, sleep_static_nw).
 
 The amplitude follows ibias, because the pair's average current is held at a multiple of it: with ibias 20 %
 low (8 uA) the settled amplitude at ss_0c fell to 392 mV, under the 400 mV row, and with 12 uA it rose

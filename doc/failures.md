@@ -376,3 +376,201 @@ vdig over x) at the end of the run; the gate against its well reaches 1.900 V. T
 to 100 ns after en falls, rises at code 0 (374 to 543 nW at tt, 590 to 735 nW at ss_70c) while the well is still
 recharging through R1W (some 30 ns), and falls at code 15; the energy over the whole 100 ns sleep is unchanged at
 code 0 and 11 % lower at code 15.
+
+## Control after review
+
+The runs named here are the sleep_short, sleep_power, stress, rewake and idle benches through `signoff sim` on
+the models configuration with the drawn pair, bank and header, code 15, unless a scratch copy is named.
+
+**Ready again after a sleep shorter than 5 ns.** With en low for 0.3 to 3 ns after a ready, ready rose again
+0.5 to 1.2 ns after en with 502, 467, 332, 170 and 95 mV at the mixer gates (0.3, 0.5, 1, 2 and 3 ns, tt) and
+621, 561, 383 and 196 mV (0.3 to 2 ns, ff_70c); 4 ns held at both. A 3 ns sleep starting 1.5 ns before the first
+ready raised ready 1.8 ns after en with 116 mV (tt). The tank decays within such a sleep while
+the detector's tie and the comparator's clamp are only partly through their reset, so the comparator rises as
+soon as the clamp lets go and clocks the register. No clamp can reset the detector's hold within the 100 ps
+pulse that the input buffer passes. Fix (tk_ctrl): a minimum sleep. A latch (dlrtp) holds the control's own
+wake: en low clears it at once, and it is set again only when en is high and a timer says that wake has been
+low long enough. The timer's node snaps to vdig through a pfet while wake is high and decays through 280 kOhm
+of res_high_po into wake once it falls; a nor of wake and that node sets the latch. Every output, the pair's
+bias, the bank's enables and the chain's clamps follow wake, so no sleep shorter than 9.2 to 17.8 ns (ff_0c to
+ss_0c) reaches them, and after a sleep of 0.3 to 4 ns ready rises with 743 to 1018 mV over the five corners,
+as after the 3 ns sleep before the first ready. A long sleep adds nothing to the wake but the latch's own
+delay: ready after en comes 0.3 ns later (15.7 against 15.4 ns, tt).
+
+**A delay line as the sleep timer.** A first timer of 16 dlygate4sd3_1 cells held the minimum sleep, but the
+run at tt took 108 CPU-seconds against 43 before (the line's 130 transistors in every bench), and by
+construction it cannot time a sleep that follows a wake shorter than itself: the wake's own pulse is still in
+the line when en falls, so the nor sees both inputs low at once. Fix: the RC timer above, which snaps high with wake whatever its
+length, 4 devices and an inverter.
+
+**A proof that passed a broken latch.** With the timer's nor inside the proven logic, the loop from the latch's
+output back to its gate made Yosys report a logic loop, and the equivalence proof then passed netlists with the
+latch's data and gate swapped or with the nor on en. Fix: the proof cuts the loop at slept (the RTL's
+tk_ctrl_logic takes it as an input), and the converter refuses a timer built other than as one pfet, one
+resistor string into wake, one MIM and one nor.
+
+**Sleep power read during the recharge.** The wake bench's sleep_nw averages 50 to 100 ns after en falls, while
+the comparator clamp's hold node and the bank's well are still recharging: 515 nW over 50 to 60 ns after en fell
+at ff_70c, where the static figure is 131 nW. Fix: the sleep_power bench reads the static power and current over
+the last 500 ns of a 2 us sleep after a 40 ns burst, with steps of up to 2 ns; the span before it differs by
+0.04 nW at ff_70c. It reads 0.3 nW (ss_0c) to 131 nW (ff_70c), and 62 nA from both rails at ff_70c.
+
+**Control outputs over vdig, still open.** The stress bench now reads the control's outputs and the pair's
+boost line against vss and vdig. At ff_0c, code 15, each output falling at en's edge is first kicked over vdig by
+its own input's edge through the driving cell's gate-drain capacitance: hdr_b 34 mV, bias_en_b 36 mV, boost_b
+25 mV and sleep 31 mV over 1.95 V. When boost ends, boost_b's rising edge reaches bias_en through 1.3 fF of the
+drawn pair's wiring (23 mV) and the boost line through 3.4 fF, which the pair's minimum inverter holds weakly:
+187 mV over vdig, and 93 mV under vss at en's edge, on the gate of the boost switch. Any such kick on a net that
+rests at vdig exceeds 1.95 V at the fast corners, so slower or stronger drivers only shrink it; the cure is a
+gate level under vdig, or wiring that keeps boost_b off the boost line in the pair.
+
+## Bank, from the netlist's comments
+
+The x and well dividers, the in-bank gate drivers and the well's enable at its divider's foot are described
+under "Bank switches over 1.95 V".
+
+**Code pins kicked by the bias_en edge.** Without the MIM on x, the code inverters' sources moved with x at a
+wake and a code pin saw 1.2 mV. Fix: XCX, 170 fF on x, which leaves 0.5 mV.
+
+## Comparator, from the netlist's comments
+
+The tail cap, the clamp to the tail, the sleep diode on the hold node and the bias sense are described under
+"Detector, comparator and header", "Benches" and "Detector after review".
+
+**Output glitch as vaux rises.** With no hold input on the output gate's pull-up, out rose to 0.74 V for
+0.3 ns at a re-wake (trip bench, tt), because ampb lags vaux behind its two series pfets. Fix: a pfet on hold
+next to out, which turns on only once hold has fallen about 0.6 V under vaux, before the clamp lets amp go.
+
+**Output clear on hold.** An nfet on hold (0.42/1), weak enough to let out go no later than the clamp lets amp
+go, loaded the hold node: ready came 2.1 ns later at wake (tt, code 15) and the sleep power rose by 53 nW. Fix:
+the output's clear is an nfet on sleep, which clears out at once when sleep rises.
+
+## Prescaler
+
+The runs named are scratch decks in build/prescale/ (a sine LO of 225 to 255 mV a side through 100 Ohm and
+30 fF, the block loaded as in the count bench) and the count bench, all through `signoff sim`.
+
+**A self-biased CMOS inverter has no gain at 2.45 GHz at the slow corner.** With standard devices the
+inverter's two thresholds (about 0.68 and 0.84 V) stack within vdig's 1.6 V at ss_70c; the first stage drew
+25 uA and passed no clock. lvt nfets with standard pfets left the pfet near threshold, and lvt pfets
+(0.35 um at least) were too slow: each self-biased stage had a gain of 1.1 to 1.4. Fix: three lvt
+common-source stages with pfet current-source loads (gate on vss), AC-coupled and biased from a replica
+through 110 kOhm, then inverters only once the swing is large.
+
+**A static master-slave toggle at the LO rate.** Transmission-gate latches of standard devices toggled on
+45 of 100 clocks at tt with the master fed from the slave's storage node (charge sharing), and missed edges at
+ss_70c once fed from a driven node. Fix: a true single-phase toggle with lvt nfets for q0, with a weak keeper
+so that its state is static; the static master-slave latch is kept for q1 at half the rate.
+
+**A DC-coupled inverter chain lost the duty cycle.** The third stage's output sat high most of the period at
+ss_0c, and the toggle's precharge phase became too short. Fix: the first inverter is AC-coupled and
+self-biased at its own threshold, and the one after it is its copy.
+
+**A shared supply for the limiter and the divider.** The gain stages' loads are current sources from the
+supply, so the divider's current at half the LO rate modulated them and every other clock edge was weak: the
+first stage toggled 63 to 79 times for 98 cycles at ss_0c. Fix: the limiter has its own supply gate (vq).
+
+**The divider's current step when the gate opened.** With the inverters on the divider's supply, the step
+moved their self-biased thresholds for a few cycles: the count bench read 386 against 390 at ss_0c, code 0.
+Fix: the inverters on vq and both supply gates wider.
+
+**A gate that cuts clock pulses.** With clk = limiter and gate, a pulse cut short at either end of the window
+did not toggle the first stage, and the two ends together lost 2 counts at ss_0c (388 against 390). Fix: the
+gate is latched while the limiter's clock is low, so only whole pulses pass.
+
+**The gate latch clocked from a partial-swing node.** Its nfet side was first clocked from the self-biased
+inverter's output (0.3 to 0.9 V), and the latch took 2 ns to open: 5 counts lost. Fix: an inverter gives
+the limiter clock's complement at full swing.
+
+**The toggle's first edge after a long gate-low.** x0 rises only while tb is low, within the clock's high
+half; at ss_0c the first edge rose x0 to 1.2 V, the keeper pulled it back and two counts were lost in the
+sine run. Fix: tb's pull-down and x0's pull-up twice as wide.
+
+**A larger clock gate.** lvt nfets of 1.65 um and pfets of 1.68 um in the clock gate loaded the third stage so
+much that its output glitched: 191 counts for 98 cycles at ss_70c. Reverted.
+
+**Icarus in the count bench.** The counter's d_cosim with Icarus answered the start-up probe's first `op` and
+then had no ports ("This VVP simulation has already run and can not be reused"): Icarus serves one analysis
+a run, and the one-burst body runs op and ac before the transient. Every counter bit read 0. Fix: the RTL
+compiled by Verilator (`ngspice vlnggen`), whose model starts afresh at each analysis.
+
+**Step control by breakpoints.** A pulse source that does not move sets no breakpoints in ngspice, and one
+that moves every 5 ps cut the steps to 0.5 to 1 ps (4 to 9 times the points), since ngspice shortens the
+step after each breakpoint. At 20 ps the LO read 0.5 % low (2.611 against 2.624 GHz at tt, code 0). Fix: the
+whole count run at a 5 ps maximum step.
+
+## Search logic
+
+The runs named are Icarus runs of the logic bench (scripts/ctrl_logic.py) and the stock flow (flow/), through
+`signoff sim`.
+
+**Two failed searches read as completed.** search_ok was the match of a toggle at each wake and a copy at each
+success, so two failed searches in a row restored the match. Fix: each search wake sets its toggle to the
+inverse of the copy.
+
+**X after power-up in the bench.** Inputs that started at 0 gave the asynchronous clears no edge, so the
+watchdog's registers stayed X and the first search ran on X. Fix: the bench starts every input unknown, as
+during vdig's ramp.
+
+**A counter on q1 cannot meet 1.44 ns at the slow Liberty.** The watchdog's path took 3.66 ns, and dfrtp_1's
+clock-to-output alone is 0.93 ns. Fix: two ripple stages above q1, with the counter and the watchdog at LO/16.
+
+**A falling-edge first stage missed by 0.21 ns.** Yosys folds an inverted clock into dfrtn_1, whose setup is
+0.35 ns against 0.13 ns for dfrtp_1. Fix: the stage toggles on q1's rise, and the four counts that the bits
+above q1 read high while q1 is high are allowed for in the thresholds.
+
+**Slow decisions after clock-tree synthesis.** Subtracting that offset before every compare left the decision
+paths 4.3 ns over. Fix: compares against constants raised by four while q1 is high, and the final
+nearest-of-two decision from registers as the re-arm ends.
+
+**A q1-domain register clearing the q1 counter.** After a ref_clk loss, clr depended on the register that ends
+the re-arm, a recovery path 1.2 ns over. Fix: the gate alone stops the divider then.
+
+**Clock nets from clock ports read as data.** With clocks on the en and q1 ports, clock-tree synthesis
+buffered their data and reset nets (31 clock nets, 30 delay buffers adding 7 ns), the resizer left 15 slew
+violations on them, and the flow's repair crashed (ODB-0445). Fix: en has no clock, and q1's clock is defined
+at the first stage's clock pins.
+
+**Buffers inside the toggle loops.** Trees on the ripple outputs put 0.54 ns inside the first stage's loop.
+Fix: trees on ref_clk and the last ripple stage only, and each stage has a copy for the count.
+
+**Router time.** At 43 % utilisation the detailed router took 5 iterations and about 6 minutes. Fix: a 120 um
+core.
+
+## The search on transistors (not yet in the top level)
+
+A scratch top level with the prescaler, the search logic and the new pins was run through `signoff sim` at
+tt, code pins 0, on the extracted core (one run, 10 ps steps): the search ended at code 6 in 1126 ns, ready
+rose 16.6 ns after the re-arm with 564 mV at the gates, the searched code read 2.4356 GHz (0.59 % from
+2.45 GHz; the trim bench's 5 ps steps read 2.4406 GHz for code 6, the best code), and the next wake with search
+low read the same frequency. It cost 1201 CPU-seconds. The findings that keep it out of the top level, and the
+ways round the tools that it needed:
+
+**The prescaler doubles every LO bench.** A wake run at tt, code 0, took 132 CPU-seconds with the prescaler in
+the top level and 66 without it (the same deck, KLU): its 96 transistors add 543 circuit equations to the
+extracted core's 2078, and every one is evaluated at every step whether the prescaler runs or not (a copy
+with its inputs tied to vss cost the same). The whole configuration would then need far more than CI's
+12,000 CPU-seconds. Fix, not built: a prescaler with a fraction of the devices (one limiter stage and the
+dummy cut after the stage that loads the input alike on both sides), or its logic and divider on a supply
+that the simulator can drop while asleep.
+
+**Icarus's d_cosim serves one analysis a run.** Every LO bench runs op and ac in its start-up probe before the
+transient; after the first analysis the Icarus model printed 'This VVP simulation has already run and can not
+be reused', and a deck with op, op and tran hung. Fix: the RTL compiled by Verilator (`ngspice vlnggen`), which
+takes one input and one output vector, its first node the top bit; the count bench's counter is built so.
+
+**d_cosim holds its outputs at 0 until its first input event, the operating point included.** The bank would
+see code 0 at the operating point and the pins only later. Fix in the scratch view: the bank takes the pins
+through hd multiplexers until the logic's code differs from them, and the prescaler's enable leaves the
+logic inverted.
+
+**Asynchronous clears held from time zero give no edge.** In Verilator every register starts at 0, and the
+search's trial code (reset value 8) stayed 0 because its clear was held from time zero. Fix in the bench:
+ref_clk runs before en, as the radio's crystal does, so a rising edge clocks the asleep state in.
+
+**$ROOT is resolved in a deck and its includes, not in a cell's netlist.** A d_cosim model line inside the
+cell's file read '$root/...' and loaded nothing. Fix: the model line at the top level, which the deck includes.
+
+**A PULSE ref_clk stopped runs with 'timestep too small'.** Twice, at a falling edge of ref_clk (85.1 ns and
+78.8 ns), when the logic's events fell within a step of the PULSE's corner. Fix: ref_clk as a smooth square
+wave from a B source (tanh of a sine, about 150 ps edges), which has no breakpoints; the failing deck then ran.

@@ -1,7 +1,8 @@
 # Review findings and what closes them
 
 The design review of the plan found the faults R1 to R9 before design. A second reading of the plan and the
-specification added the case S1 below, and a review of the built circuit added F1 to F6. The findings, their failing cases and fixes are recorded in the
+specification added the case S1 below, a review of the built circuit added F1 to F6, and a review after the
+release with two readings of the search's plan added G1 to G3, D1, D4, D5, D7 and D8. The findings, their failing cases and fixes are recorded in the
 design review record (doc/design_review.rst). This table names, for each, the bench row or test that shows it
 closed, or says why it is still open. Rows are the sign-off configuration's (`signoff/tahr_kindle.toml`);
 benches are in `benches/`.
@@ -24,3 +25,11 @@ benches are in `benches/`.
 | F4 device voltages | The stress bench prints the largest gate-source, gate-bulk, drain-source and drain-gate voltage of the pair, sense fingers, bank switches and followers at ff_0c and ff_70c with vthr at 1.65 V (device_voltage). The bank drives each switch gate from inside over a raised channel level, and the switches sit in their own p-well, which rests at vdd while asleep; the bench reads each switch gate against its nodes, its well and its driver's low level. | closed on the extracted core: 1.910 V at ff_0c, code 15 (`signoff sim` of the stress bench on 3343b17 with the bank's well fix); the figure of the CI run is in the datasheet |
 | F5 trim bench's load | The trim bench instantiates the whole top level. | closed on the extracted core |
 | F6 CI time | Decks save only what they read; one-burst wake ending at 160 ns; isolated start-up probe; the drawn blocks simulated with their parallel fingers merged (`make extracted`); 20 ps steps where no frequency is read; the trip and order runs, and the wake bench's mismatch samples, stop once ready is up; the idle and re-wake checks in a short bench of their own. | closed: clean-clone runs took 1304 s (50a17af), 1608 s (aadbd53) and 1618 s (3742ee6) against 1800 s, about 10 % to spare in the later two |
+| G1 short sleeps break the ready invariant | The control holds every sleep to its minimum (9 to 18 ns over the corners) with a latch and a timer of the kit's resistors and a MIM. The short bench re-wakes after en-lows of 0.3, 0.5, 1, 2, 3 and 4 ns after a ready and one of 3 ns in mid growth, at every corner (rewake_300ps to rewake_4ns, rewake_growth); the rewake bench keeps the 5 to 50 ns sleeps. | closed on the extracted core; the figures of the CI run are in the datasheet |
+| G2 sleep power read during a recharge | The sleep bench reads the last 500 ns of a 2 us sleep after a burst at every corner (sleep_current, at most 1 uA at every corner; sleep_nw printed); the model takes its sleep power from a run of the same deck. | closed |
+| G3 control outputs over vdig | The stress bench reads the control's outputs and the pair's boost line against both rails (control_voltage). No remedy is built. | open: 2.126 to 2.137 V at the fast corners (signoff/pending, control_voltage) |
+| D1 one count was four LO cycles | tk_prescale divides by four on transistors, and its bits join the count. The count bench counts one window of five ref periods against the LO cycles at 2.1 and 2.5 GHz at every corner and at 2.8 GHz at tt and the fast corners (count_error, count_error_fast); the logic bench runs searches on every corner's frequency table. | closed for the count; the window plan misses the architecture's resolution budget (signoff/pending, search_budget) |
+| D4 CI time | Sequence cases run in Icarus; the count bench drives the prescaler alone; `.ci/run` prints its CPU-seconds. | open: the prescaler doubles a wake run's cost in the top level, so the search is not yet there (signoff/pending, wakeup_search) |
+| D5 held code without a reset | rst_n clears the valid flag; the logic bench's reset test starts from unknown inputs and fails on any X, and its rst_n cases check that the pins are used after it. | closed in the logic |
+| D7 reading a running divider | The gate opens and shuts on ref_clk edges and is latched on the limiter's clock; the divider starts cleared; the count is read half a ref period after the gate shuts (count bench; logic bench). | closed for the prescaler and the logic; on the whole LO only in one scratch search at tt |
+| D8 no clock for the end conditions | Flag timeout on ref_clk, missing-ref watchdog on LO/16, range check, re-arm after every search; the logic bench runs each case. | closed in the logic; the transistor run with ref_clk stuck waits for the top level |
