@@ -70,28 +70,32 @@ seed (doc/failures.md).
 
 ## Results
 
-The figures below are from `signoff run` in the clean-clone CI run of commit aadbd53, on the extracted pair,
-bank and header with the detector, comparator and control as schematics, worst over the five corners (tt,
-ss_0c, ss_70c, ff_0c, ff_70c) and codes 0 and 15. `doc/datasheet.md` has every row with its corner, the
-frequency of every code at each corner, the model's figures and the curves. Every row of the models
-configuration is met (37 of 37).
+The figures below are from `signoff run` in the clean-clone CI run of commit fa2d49f, on the extracted pair,
+bank and header with the detector, comparator, control and prescaler as schematics, worst over the five
+corners (tt, ss_0c, ss_70c, ff_0c, ff_70c) and codes 0 and 15. `doc/datasheet.md` has every row with its
+corner, the frequency of every code at each corner, the model's figures and the curves. 47 of the models
+configuration's 48 rows are met; control_voltage is not (signoff/pending).
 
 | figure | worst | limit | bench |
 |---|---|---|---|
-| start-up to 90 % of settled amplitude | 11.5 ns (ss_70c, code 15) | 100 ns | wake |
-| ready after en | 24.3 ns (ss_70c, code 15) | 150 ns | wake |
-| settled amplitude at the mixer gates | 494 mV (ss_70c, code 15) | >= 400 mV | wake |
-| the same at ff, 0 C, vdd 0.65 V, vdig 1.6 V | 425 mV (code 0) | >= 400 mV | wake |
-| amplitude at the mixer gates when ready rises | 762 mV; 880 mV over 20 samples at tt | >= 360 mV | wake |
-| power, oscillating, tt | 682 uW | <= 1600 uW | wake |
+| start-up to 90 % of settled amplitude | 11.6 ns (ss_70c, code 15) | 100 ns | wake |
+| ready after en | 24.7 ns (ss_70c, code 15) | 150 ns | wake |
+| settled amplitude at the mixer gates | 495 mV (ss_70c, code 15) | >= 400 mV | wake |
+| the same at ff, 0 C, vdd 0.65 V, vdig 1.6 V | 422 mV (code 0) | >= 400 mV | wake |
+| amplitude at the mixer gates when ready rises | 758 mV; 881 mV over 20 samples at tt | >= 360 mV | wake |
+| the same after an en-low of 0.3 to 4 ns, or of 3 ns in mid growth | 743 mV (ss_70c, 0.3 ns) | >= 360 mV | short |
+| power, oscillating, tt | 683 uW | <= 1600 uW | wake |
+| static current asleep, vdd and vdig | 0.062 uA (ff_70c) | <= 1 uA | sleep |
 | negative conductance over tank loss at boost | 2.75 (ss_70c, code 15) | >= 2 | gneg |
 | trim error of the best code | 0.51 % (ss_0c), no reversal | <= 1 % | trim |
-| trip amplitude | 410 mV (ss_0c); 377 mV over 20 samples at ss_0c | >= 360 mV | trip |
+| trip amplitude | 411 mV (ss_0c); 390 mV over 20 samples at tt | >= 360 mV | trip |
 | bias-loop decay ratio after a step | 0.21 (ss_0c, code 0); 0.25 over 20 samples at ss_0c | <= 0.5 | step |
-| largest device voltage, ff_0c and ff_70c | 1.910 V (ff_0c, code 15, in the bank) | <= 1.95 V | stress |
-| model's start-up against the transistors' | 6.9 % (tt) | <= 20 % | model |
+| largest device voltage, ff_0c and ff_70c | 1.909 V (ff_0c, code 15, in the bank) | <= 1.95 V | stress |
+| the control's outputs and the pair's boost line | 2.137 V (ff_0c, code 15), not met | <= 1.95 V | stress |
+| prescaler count against the LO cycles in one window | 1 (ss_70c, 2.5 GHz) | <= 1 | count |
+| model's start-up against the transistors' | 6.7 % (tt) | <= 20 % | model |
 | phase noise at 1 MHz, Leeson estimate | -114.0 dBc/Hz (ff_70c) | <= -105 (stretch) | model |
-| control logic: bench failures; flow slack slow / fast; violations | 0; 0.62 / 0.88 ns; 0 | 0; >= 0; 0 | logic, flow |
+| control and search logic: bench failures; flow slack slow / fast; violations | 0; 0.12 / 0.16 ns; 0 | 0; >= 0; 0 | logic, flow |
 
 The amplitude at ready lies far above the trip point because the tank grows through the trip point in a few
 nanoseconds and settles at its larger boost amplitude before the detector and comparator have raised ready.
@@ -141,15 +145,17 @@ packages are listed in `requirements.txt`.
 | `python3 gmid/sweep.py` | writes the gm/ID tables to build/gmid/ |
 | `python3 gmid/size_pair.py` | sizes the pair from the tables and prints the ratio at boost and run per corner |
 
-`.ci/run` installs the Python packages, checks for the tools and runs `make test`. Its clean-clone runs with an
-empty HOME took 1304 s on 8 cores for commit 50a17af (the models configuration's rows 1067 s, its planted
-faults 164 s), 1608 s for aadbd53, which adds one planted fault (rows 1267 s, faults 254 s), and 1618 s for
-3742ee6, whose circuits and benches are aadbd53's (rows 1274 s, faults 255 s), against a budget of 30 minutes
-(1800 s): about 10 % to spare in the later two runs, while the same work ran 19 % faster in the first. The drawn blocks are simulated
-with their fingers merged, decks that read no frequency use 20 ps steps, and the trip and order runs, and the
-wake bench's mismatch samples, stop once ready is up. In the second run the step bench (50 runs, 2500 s of
-simulation), the trip bench (75 runs, 2360 s), the wake bench, the trim bench and the order bench took most of
-the time.
+`.ci/run` installs the Python packages, checks for the tools, runs `make test` and prints its wall time and
+the CPU-seconds of every process it waited for. Its clean-clone run of fa2d49f with an empty HOME took 1469 s
+on 8 cores and 9216 CPU-seconds, against a budget of 30 minutes and 12,000 CPU-seconds (the models
+configuration's rows 1072 s, its planted faults 315 s). The drawn blocks are simulated with their fingers
+merged, the one-burst benches use the KLU solver (a quarter less CPU than the default on the extracted core,
+with the start-up, amplitude, ready and power of a wake at tt within 0.03 % of the default solver's), decks that read no frequency use 20 ps steps, and
+the trip and order runs, and the wake bench's mismatch samples, stop once ready is up. The benches added with
+the review's repairs and the prescaler cost, in single `signoff sim` runs here: short about 70 to 90
+CPU-seconds a corner, sleep 9 to 17, count about 25 a run (13 runs, and 10 more for its planted fault); the
+search logic's Icarus bench adds about 4 CPU-seconds to the logic bench and its stock flow about 240 to the
+flow bench.
 
 ## Repository
 
