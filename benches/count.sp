@@ -7,8 +7,9 @@ Rvdig vdig_s vdig 1
 
 * LO drive at the mixer gates, as the trip bench drives them: each side through 200 fF like the
 * pair's output cap, sized for lo_mv peak differential at the gates
-* 2.1 and 2.8 GHz lie beyond codes 15 and 0 at every corner (2.106 to 2.771 GHz on the whole LO), and
-* 400 mV is the least settled amplitude the specification allows.
+* The rows run 2.1 GHz, below code 15 at every corner (2.106 GHz at the slow corners on the whole LO),
+* 2.5 GHz, above code 0 at the slow corners (2.496 GHz), and 2.8 GHz, above code 0 at tt and the fast
+* corners (2.771 GHz); 400 mV is the least settled amplitude the specification allows.
 .param drive = {lo_mv/1000/2*(200f + 36f)/200f}
 BSP drive_p 0 V = 0.45 + {drive}*sin(2*pi*{f_ghz*1e9}*time)
 BSN drive_n 0 V = 0.45 - {drive}*sin(2*pi*{f_ghz*1e9}*time)

@@ -82,8 +82,7 @@ def transistor_wake(folder, header, netlist, code):
     timed("transistor wake", blocks.run_deck, blocks.Run("wake", folder),
           blocks.wake_deck(header, netlist, code))
     path = folder / "wake.dat"
-    names = ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "psupply", "gates", "vcrit",
-             "vaux"]
+    names = ["tank", "lo", "v(ready)", "v(en)", "v(vdig)", "ptot", "gates", "vcrit", "vaux"]
     try:
         time_s, columns = load_wrdata(path, names)
         half = columns["v(vdig)"][0] / 2
@@ -93,7 +92,6 @@ def transistor_wake(folder, header, netlist, code):
             raise MeasureError(f"{path}: expected one burst of en")
         start, fall = float(starts[0]), float(falls[0])
         figures = wake_post.burst_figures(time_s, columns, start, fall, half)
-        figures["sleep_nw"] = 1e9 * wake_post.sleep_power(time_s, columns["psupply"], fall)
     except MeasureError as error:
         raise BlockError(f"transistor wake: {error}") from error
     if "ready_ns" not in figures:
