@@ -239,7 +239,10 @@ def main(argv):
                  "(a run of the sleep bench's deck) over the rest of the period. With a search, the search's "
                  "time after the amplitude flag (the logic's window plan) is added at the run power and the "
                  "prescaler's power (a block run of tk_prescale); the search logic's own power, and the chain's "
-                 "re-acquire after the re-arm, are left out.\n\n" + model_table(model),
+                 "re-acquire after the re-arm, are left out. The static sleep power and the energy per wake-up leave "
+                 "out the ibias and vthr references, which must stay applied while asleep; their draw there "
+                 "(10 uA into ibias alone) is far above the static sleep power, so at low duty cycles the "
+                 "energy per wake-up is understated.\n\n" + model_table(model),
                  "## Curves\n" + curves(),
                  "## Open items\n\nFrom signoff/pending when this file was written:\n\n" + pending()]
     except (OSError, ValueError, KeyError) as error:

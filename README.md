@@ -99,7 +99,10 @@ configuration's 48 rows are met; control_voltage is not (signoff/pending).
 
 The amplitude at ready lies far above the trip point because the tank grows through the trip point in a few
 nanoseconds and settles at its larger boost amplitude before the detector and comparator have raised ready.
-The trip bench ramps the amplitude slowly to read the trip point itself.
+The trip bench ramps the amplitude slowly to read the trip point itself, and starts its ramp 60 ns after en,
+once the chain has settled. Sooner after en the trip is lower, and in some fast mismatch samples under 360 mV.
+Ready still rises above 360 mV there because, with vdd within its range, the amplitude passes it before the
+chain can decide.
 
 ![Start-up and ready at tt](doc/wake_tt.png)
 

@@ -32,25 +32,34 @@ sets the frequency in steps of about 1.4 %.
 The coil (7.76 nH differential with its 1.6 kOhm parallel loss) connects tank_p and tank_n to a centre tap on
 vdd. The mixer switch gates connect to lo_p and lo_n with their own bias. Apply 10 uA to ibias and 1.60 V to
 vthr whenever vdig is up. Raise en to wake the LO. Ready rises once the differential amplitude at lo_p/lo_n
-has passed the trip amplitude (row trip below), and stays high until en falls. Set the code once for the wanted channel. Code 0 is
-the highest frequency; the frequency of every code at each corner is tabled below. The bank draws about
-14 uA from vdd while the LO is enabled, for the level that holds its on switches' plates above vss.
+has passed the trip amplitude (row trip below, read once the chain has settled; see the last paragraph), and
+stays high until en falls. Set the code once for the wanted channel. Code 0 is the highest frequency; the
+frequency of every code at each corner is tabled below. The bank draws about 14 uA from vdd while the LO is
+enabled, for the level that holds its on switches' plates above vss.
 
-You must hold en low until vdig is within its range, and for at least 100 ns after that. The ready register
-is cleared only while en is low, so a vdig ramp with en already high can leave ready set with no LO. vdd and
-the mixer bias may come up after en: ready then rises only once the LO has grown (order bench, ramps of 1 to
-20 ns up to 30 ns after en). The control holds every sleep to a minimum of its own, 9 to 18 ns over the
-corners, so any en-low clears ready, and a wake that follows a shorter en-low starts only once that minimum
-has passed (rows rewake_300ps to rewake_4ns and rewake_growth below). Asleep, once the recharge after a burst
-has ended, the LO draws well under 1 uA from vdd and vdig together (row sleep_current; the static sleep power
-of each corner is in the model's table, sleep_static_nw).
+You must hold en low until vdig is within its range, and for at least 100 ns after that. The ready register is
+cleared only while en is low, so a vdig ramp with en already high can leave ready set with no LO. vdd must be
+within its range before en rises, or rise to it from 0 V within 20 ns, from en or up to 30 ns after it. The
+mixer bias may come up after en. Ready then rises only once the LO has grown (order bench: vdd ramps of 1 to
+20 ns from 0 V, from en and 30 ns after it, and the mixer bias 30 ns after en). A vdd that creeps up from well
+below its range while en is high can raise ready before the amplitude at the mixer gates reaches 360 mV. The
+control holds every sleep to a minimum of its own, 9 to 18 ns over the corners, so any en-low clears ready,
+and a wake that follows a shorter en-low starts only once that minimum has passed (rows rewake_300ps to
+rewake_4ns and rewake_growth below). Asleep, once the recharge after a burst has ended, the LO draws well
+under 1 uA from vdd and vdig together (row sleep_current; the static sleep power of each corner is in the
+model's table, sleep_static_nw). The static sleep power and the energy per wake-up leave out the ibias and
+vthr references, which must stay applied while asleep. Their draw there (10 uA into ibias alone) is far above
+the static sleep power, so at low duty cycles the energy per wake-up is understated.
 
 The amplitude follows ibias, because the pair's average current is held at a multiple of it: with ibias 20 %
 low (8 uA) the settled amplitude at ss_0c fell to 392 mV, under the 400 mV row, and with 12 uA it rose
 (doc/crossings.md). Keep ibias at its stated 10 uA.
 
 The ready threshold follows vthr: the rows trip and trip_vthr_range below give the trip amplitude at 1.60 V
-and at either end of vthr's range.
+and at either end of vthr's range. The trip bench starts its ramp 60 ns after en, once the chain has settled,
+and the trip rows (trip, trip_mismatch, trip_vthr_range, trip_mismatch_corners) are read that way. Sooner
+after en the trip is lower, and in some fast mismatch samples under 360 mV. Ready still rises above 360 mV
+there because, with vdd within its range, the amplitude passes it before the chain can decide.
 
 ## Performance
 
@@ -132,7 +141,7 @@ Each row gives the worst value over the corners (and samples, where the row has 
 
 ## Model figures at each corner
 
-From the model bench (`model/`), code 15: its parameters come from block runs on the extracted core at that corner, and one figure from its own transistor wake, the ready time, where its envelope switches from the boost to the run current; its start-up is compared with that wake. The phase noise is a Leeson estimate with its noise factor from .noise at the operating point, not a periodic-noise simulation. Energy per wake-up is the energy from enable to ready, the run power over the packet and the static sleep power (a run of the sleep bench's deck) over the rest of the period. With a search, the search's time after the amplitude flag (the logic's window plan) is added at the run power and the prescaler's power (a block run of tk_prescale); the search logic's own power, and the chain's re-acquire after the re-arm, are left out.
+From the model bench (`model/`), code 15: its parameters come from block runs on the extracted core at that corner, and one figure from its own transistor wake, the ready time, where its envelope switches from the boost to the run current; its start-up is compared with that wake. The phase noise is a Leeson estimate with its noise factor from .noise at the operating point, not a periodic-noise simulation. Energy per wake-up is the energy from enable to ready, the run power over the packet and the static sleep power (a run of the sleep bench's deck) over the rest of the period. With a search, the search's time after the amplitude flag (the logic's window plan) is added at the run power and the prescaler's power (a block run of tk_prescale); the search logic's own power, and the chain's re-acquire after the re-arm, are left out. The static sleep power and the energy per wake-up leave out the ibias and vthr references, which must stay applied while asleep; their draw there (10 uA into ibias alone) is far above the static sleep power, so at low duty cycles the energy per wake-up is understated.
 
 | figure | unit | tt | ss_0c | ss_70c | ff_0c | ff_70c |
 |---|---|---|---|---|---|---|
